@@ -4,14 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {vi_ref: placed by tools/xschem_place.tcl from cells/vi_ref.cell} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -400 20 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 40 0 0 {name=p3 lab=vref}
-C {iopin.sym} -400 60 0 0 {name=p4 lab=pd}
-C {iopin.sym} -400 80 0 0 {name=p5 lab=pd_n}
-C {iopin.sym} -400 100 0 0 {name=p6 lab=iref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Mbias
+T {vi_ref: I_ref = vref / R_ref. A PMOS-input OTA drives an NMOS follower over R_ref; a 1:1 PMOS mirror turns the follower current around into the DAC diode.} 80 -860 0 0 0.35 0.35 {}
+C {iopin.sym} 100 -680 2 0 {name=p1 lab=vdda}
+C {iopin.sym} 580 -220 2 0 {name=p2 lab=vss}
+C {ipin.sym} 540 -460 0 0 {name=p3 lab=vref}
+C {ipin.sym} 1030 -330 0 0 {name=p4 lab=pd}
+C {ipin.sym} 100 -340 0 0 {name=p5 lab=pd_n}
+C {opin.sym} 1560 -500 0 0 {name=p6 lab=iref}
+N 100 -680 180 -680 {lab=vdda}
+N 180 -680 720 -680 {lab=vdda}
+N 720 -680 1300 -680 {lab=vdda}
+N 1300 -680 1500 -680 {lab=vdda}
+
+T {OTA TAIL BIAS} 80 -780 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 1 {name=Mbias
 w=4u
 l=2u
 ng=2
@@ -22,22 +28,30 @@ pd=7.06e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20.0 130.0 0 0 {name=l1 lab=nbias}
-C {lab_pin.sym} -20.0 100.0 0 0 {name=l2 lab=nbias}
-C {lab_pin.sym} 20.0 70.0 0 0 {name=l3 lab=vdda}
-C {lab_pin.sym} 20.0 100.0 0 0 {name=l4 lab=vdda}
-T {bias diode, 10 uA} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=Rbias
+T {bias diode, 10 uA} 280 -590 0 0 0.2 0.2 {}
+N 180 -680 180 -630 {lab=vdda}
+N 180 -600 160 -600 {lab=vdda}
+N 160 -600 160 -630 {lab=vdda}
+N 160 -630 180 -630 {lab=vdda}
+N 220 -600 260 -600 {lab=nbias}
+N 260 -600 680 -600 {lab=nbias}
+N 260 -600 260 -540 {lab=nbias}
+N 180 -540 260 -540 {lab=nbias}
+C {lab_wire.sym} 260 -540 0 0 {name=l15 lab=nbias}
+N 180 -570 180 -540 {lab=nbias}
+N 180 -540 180 -500 {lab=nbias}
+C {sg13g2_pr/rppd.sym} 180 -470 0 0 {name=Rbias
 w=0.5u
 l=170u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-C {lab_pin.sym} 400.0 70.0 0 0 {name=l5 lab=nbias}
-C {lab_pin.sym} 400.0 130.0 0 0 {name=l6 lab=nswitch}
-T {about 88 kOhm sets the tail} 440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=Mtailsw
+T {about 88 kOhm sets the tail} 280 -480 0 0 0.2 0.2 {}
+N 180 -440 180 -400 {lab=nswitch}
+N 180 -400 180 -370 {lab=nswitch}
+C {lab_wire.sym} 180 -400 0 0 {name=l16 lab=nswitch}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -340 0 0 {name=Mtailsw
 w=2u
 l=0.13u
 ng=1
@@ -48,12 +62,14 @@ pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820.0 70.0 0 0 {name=l7 lab=nswitch}
-C {lab_pin.sym} 780.0 100.0 0 0 {name=l8 lab=pd_n}
-C {lab_pin.sym} 820.0 130.0 0 0 {name=l9 lab=vss}
-C {lab_pin.sym} 820.0 100.0 0 0 {name=l10 lab=vss}
-T {opens the tail bias in power-down} 840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=Mtail
+T {opens the tail bias in power-down} 280 -330 0 0 0.2 0.2 {}
+N 140 -340 100 -340 {lab=pd_n}
+N 180 -340 200 -340 {lab=vss}
+N 200 -340 200 -310 {lab=vss}
+N 200 -310 180 -310 {lab=vss}
+N 180 -310 180 -280 {lab=vss}
+C {lab_pin.sym} 180 -280 0 0 {name=l1 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -600 0 0 {name=Mtail
 w=4u
 l=2u
 ng=2
@@ -64,12 +80,20 @@ pd=7.06e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1220.0 130.0 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 1180.0 100.0 0 0 {name=l12 lab=nbias}
-C {lab_pin.sym} 1220.0 70.0 0 0 {name=l13 lab=vdda}
-C {lab_pin.sym} 1220.0 100.0 0 0 {name=l14 lab=vdda}
-T {tail 1:1 with the bias diode} 1240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=Min
+T {tail 1:1 with the bias diode} 800 -590 0 0 0.2 0.2 {}
+N 720 -680 720 -630 {lab=vdda}
+N 720 -600 740 -600 {lab=vdda}
+N 740 -600 740 -630 {lab=vdda}
+N 740 -630 720 -630 {lab=vdda}
+N 720 -570 720 -530 {lab=tail}
+
+T {INPUT PAIR AND LOAD} 520 -160 0 0 0.4 0.4 {}
+N 620 -530 720 -530 {lab=tail}
+N 720 -530 820 -530 {lab=tail}
+C {lab_wire.sym} 720 -530 0 0 {name=l17 lab=tail}
+N 620 -530 620 -490 {lab=tail}
+N 820 -530 820 -490 {lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -460 0 0 {name=Min
 w=32u
 l=2u
 ng=2
@@ -80,12 +104,12 @@ pd=4.906e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20.0 390.0 0 0 {name=l15 lab=nmir}
-C {lab_pin.sym} -20.0 360.0 0 0 {name=l16 lab=vref}
-C {lab_pin.sym} 20.0 330.0 0 0 {name=l17 lab=tail}
-C {lab_pin.sym} 20.0 360.0 0 0 {name=l18 lab=vdda}
-T {weak inversion for gm, body effect lifts the tail above the follower gate} 40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 360 0 0 {name=Mfb
+T {weak inversion for gm, body effect
+lifts the tail above the follower gate} 340 -520 0 0 0.2 0.2 {}
+N 580 -460 540 -460 {lab=vref}
+N 620 -460 640 -460 {lab=vdda}
+C {lab_pin.sym} 640 -460 2 0 {name=l2 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -460 0 1 {name=Mfb
 w=32u
 l=2u
 ng=2
@@ -96,12 +120,16 @@ pd=4.906e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 420.0 390.0 0 0 {name=l19 lab=vgate}
-C {lab_pin.sym} 380.0 360.0 0 0 {name=l20 lab=fb}
-C {lab_pin.sym} 420.0 330.0 0 0 {name=l21 lab=tail}
-C {lab_pin.sym} 420.0 360.0 0 0 {name=l22 lab=vdda}
-T {matched to Min} 440 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=Mmir
+T {matched to Min} 880 -520 0 0 0.2 0.2 {}
+N 820 -460 800 -460 {lab=vdda}
+C {lab_pin.sym} 800 -460 0 0 {name=l3 lab=vdda}
+N 860 -460 900 -460 {lab=fb}
+C {lab_pin.sym} 900 -460 2 0 {name=l4 lab=fb}
+N 620 -430 620 -400 {lab=nmir}
+N 620 -400 620 -370 {lab=nmir}
+N 820 -430 820 -400 {lab=vgate}
+N 820 -400 820 -370 {lab=vgate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -340 0 1 {name=Mmir
 w=2u
 l=8u
 ng=1
@@ -112,12 +140,8 @@ pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820.0 330.0 0 0 {name=l23 lab=nmir}
-C {lab_pin.sym} 780.0 360.0 0 0 {name=l24 lab=nmir}
-C {lab_pin.sym} 820.0 390.0 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 820.0 360.0 0 0 {name=l26 lab=vss}
-T {long load for gain} 840 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=Mload
+T {long load for gain} 460 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -340 0 0 {name=Mload
 w=2u
 l=8u
 ng=1
@@ -128,46 +152,40 @@ pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1220.0 330.0 0 0 {name=l27 lab=vgate}
-C {lab_pin.sym} 1180.0 360.0 0 0 {name=l28 lab=nmir}
-C {lab_pin.sym} 1220.0 390.0 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} 1220.0 360.0 0 0 {name=l30 lab=vss}
-T {matched to Mmir} 1240 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 620 0 0 {name=Ccomp
+T {matched to Mmir} 850 -300 0 0 0.2 0.2 {}
+N 660 -340 720 -340 {lab=nmir}
+N 720 -340 780 -340 {lab=nmir}
+N 720 -340 720 -400 {lab=nmir}
+N 620 -400 720 -400 {lab=nmir}
+C {lab_wire.sym} 620 -400 0 0 {name=l18 lab=nmir}
+N 620 -340 600 -340 {lab=vss}
+N 600 -340 600 -310 {lab=vss}
+N 600 -310 620 -310 {lab=vss}
+N 820 -340 840 -340 {lab=vss}
+N 840 -340 840 -310 {lab=vss}
+N 840 -310 820 -310 {lab=vss}
+N 620 -310 620 -220 {lab=vss}
+N 820 -310 820 -220 {lab=vss}
+N 580 -220 620 -220 {lab=vss}
+N 620 -220 820 -220 {lab=vss}
+N 820 -220 960 -220 {lab=vss}
+N 960 -220 1100 -220 {lab=vss}
+N 1100 -220 1300 -220 {lab=vss}
+N 820 -400 960 -400 {lab=vgate}
+C {sg13g2_pr/cap_cmim.sym} 960 -340 0 0 {name=Ccomp
 w=36u
 l=36u
 model=cap_cmim
 spiceprefix=X}
-C {lab_pin.sym} 0.0 590.0 0 0 {name=l31 lab=vgate}
-C {lab_pin.sym} 0.0 650.0 0 0 {name=l32 lab=vss}
-T {dominant pole, about 2 pF} 40 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=Mfollow
-w=80u
-l=0.5u
-ng=8
-as=1.67e-11
-ad=1.67e-11
-ps=9.334e-05
-pd=9.334e-05
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 420.0 590.0 0 0 {name=l33 lab=ndiode}
-C {lab_pin.sym} 380.0 620.0 0 0 {name=l34 lab=vgate}
-C {lab_pin.sym} 420.0 650.0 0 0 {name=l35 lab=fb}
-C {lab_pin.sym} 420.0 620.0 0 0 {name=l36 lab=vss}
-T {wide for a low VGS} 440 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 620 0 0 {name=Rref
-w=1u
-l=77u
-b=0
-body=vss
-model=rppd
-spiceprefix=X}
-C {lab_pin.sym} 800.0 590.0 0 0 {name=l37 lab=fb}
-C {lab_pin.sym} 800.0 650.0 0 0 {name=l38 lab=vss}
-T {20 kOhm, I_ref = vref / R_ref} 840 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 620 0 0 {name=Mpd
+T {dominant pole, about 2 pF} 880 -280 0 0 0.2 0.2 {}
+N 960 -400 960 -370 {lab=vgate}
+C {lab_wire.sym} 960 -400 0 0 {name=l19 lab=vgate}
+N 960 -310 960 -220 {lab=vss}
+
+T {FOLLOWER AND REFERENCE RESISTOR} 1060 -160 0 0 0.4 0.4 {}
+N 960 -400 1100 -400 {lab=vgate}
+N 1100 -400 1260 -400 {lab=vgate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -330 0 0 {name=Mpd
 w=1u
 l=0.13u
 ng=1
@@ -178,12 +196,43 @@ pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1220.0 590.0 0 0 {name=l39 lab=vgate}
-C {lab_pin.sym} 1180.0 620.0 0 0 {name=l40 lab=pd}
-C {lab_pin.sym} 1220.0 650.0 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 1220.0 620.0 0 0 {name=l42 lab=vss}
-T {pulls the follower gate down in power-down} 1240 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=Mdiode
+T {pulls the follower gate down in power-down} 1040 -260 0 0 0.2 0.2 {}
+N 1100 -400 1100 -360 {lab=vgate}
+N 1060 -330 1030 -330 {lab=pd}
+N 1100 -330 1120 -330 {lab=vss}
+N 1120 -330 1120 -300 {lab=vss}
+N 1120 -300 1100 -300 {lab=vss}
+N 1100 -300 1100 -220 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -400 0 0 {name=Mfollow
+w=80u
+l=0.5u
+ng=8
+as=1.67e-11
+ad=1.67e-11
+ps=9.334e-05
+pd=9.334e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+model=sg13_lv_nmos
+spiceprefix=X}
+T {wide for a low VGS} 1380 -390 0 0 0.2 0.2 {}
+N 1300 -400 1320 -400 {lab=vss}
+C {lab_pin.sym} 1320 -400 2 0 {name=l5 lab=vss}
+N 1300 -370 1300 -340 {lab=fb}
+N 1300 -340 1300 -310 {lab=fb}
+N 1300 -340 1340 -340 {lab=fb}
+C {lab_pin.sym} 1340 -340 2 0 {name=l6 lab=fb}
+C {sg13g2_pr/rppd.sym} 1300 -280 0 0 {name=Rref
+w=1u
+l=77u
+b=0
+body=vss
+model=rppd
+spiceprefix=X}
+T {20 kOhm, I_ref = vref / R_ref} 1400 -290 0 0 0.2 0.2 {}
+N 1300 -250 1300 -220 {lab=vss}
+
+T {TURNAROUND MIRROR} 1260 -780 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -560 0 1 {name=Mdiode
 w=64u
 l=8u
 ng=8
@@ -194,12 +243,19 @@ pd=7.534e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20.0 910.0 0 0 {name=l43 lab=ndiode}
-C {lab_pin.sym} -20.0 880.0 0 0 {name=l44 lab=ndiode}
-C {lab_pin.sym} 20.0 850.0 0 0 {name=l45 lab=vdda}
-C {lab_pin.sym} 20.0 880.0 0 0 {name=l46 lab=vdda}
-T {long for a 1:1 copy, wide to leave the follower its VDS} 40 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 880 0 0 {name=Mout
+T {long for a 1:1 copy, wide to leave the follower its VDS} 1000 -520 0 0 0.2 0.2 {}
+N 1300 -680 1300 -590 {lab=vdda}
+N 1300 -560 1280 -560 {lab=vdda}
+N 1280 -560 1280 -590 {lab=vdda}
+N 1280 -590 1300 -590 {lab=vdda}
+N 1300 -530 1300 -490 {lab=ndiode}
+N 1300 -490 1300 -430 {lab=ndiode}
+N 1340 -560 1400 -560 {lab=ndiode}
+N 1400 -560 1460 -560 {lab=ndiode}
+N 1400 -560 1400 -490 {lab=ndiode}
+N 1300 -490 1400 -490 {lab=ndiode}
+C {lab_wire.sym} 1300 -490 0 0 {name=l20 lab=ndiode}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -560 0 0 {name=Mout
 w=64u
 l=8u
 ng=8
@@ -210,36 +266,40 @@ pd=7.534e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 420.0 910.0 0 0 {name=l47 lab=iref}
-C {lab_pin.sym} 380.0 880.0 0 0 {name=l48 lab=ndiode}
-C {lab_pin.sym} 420.0 850.0 0 0 {name=l49 lab=vdda}
-C {lab_pin.sym} 420.0 880.0 0 0 {name=l50 lab=vdda}
-T {sources I_ref into the DAC diode} 440 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 880 0 0 {name=Cwire_vgate
+T {sources I_ref into the DAC diode} 1580 -590 0 0 0.2 0.2 {}
+N 1500 -680 1500 -590 {lab=vdda}
+N 1500 -560 1520 -560 {lab=vdda}
+N 1520 -560 1520 -590 {lab=vdda}
+N 1520 -590 1500 -590 {lab=vdda}
+N 1500 -530 1500 -500 {lab=iref}
+N 1500 -500 1560 -500 {lab=iref}
+
+T {WIRE LOADS} 80 -160 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 100 -60 0 0 {name=Cwire_vgate
 C=10f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 800.0 850.0 0 0 {name=l51 lab=vgate}
-C {lab_pin.sym} 800.0 910.0 0 0 {name=l52 lab=vss}
-T {estimated wire load} 840 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 880 0 0 {name=Cwire_fb
+C {lab_pin.sym} 100 -90 0 0 {name=l7 lab=vgate}
+C {lab_pin.sym} 100 -30 0 0 {name=l8 lab=vss}
+T {estimated wire load} 80 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 -60 0 0 {name=Cwire_fb
 C=10f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 1200.0 850.0 0 0 {name=l53 lab=fb}
-C {lab_pin.sym} 1200.0 910.0 0 0 {name=l54 lab=vss}
-T {estimated wire load} 1240 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1140 0 0 {name=Cwire_ndiode
+C {lab_pin.sym} 260 -90 0 0 {name=l9 lab=fb}
+C {lab_pin.sym} 260 -30 0 0 {name=l10 lab=vss}
+T {estimated wire load} 240 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 -60 0 0 {name=Cwire_ndiode
 C=10f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 0.0 1110.0 0 0 {name=l55 lab=ndiode}
-C {lab_pin.sym} 0.0 1170.0 0 0 {name=l56 lab=vss}
-T {estimated wire load} 40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1140 0 0 {name=Cwire_iref
+C {lab_pin.sym} 420 -90 0 0 {name=l11 lab=ndiode}
+C {lab_pin.sym} 420 -30 0 0 {name=l12 lab=vss}
+T {estimated wire load} 400 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 580 -60 0 0 {name=Cwire_iref
 C=20f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 400.0 1110.0 0 0 {name=l57 lab=iref}
-C {lab_pin.sym} 400.0 1170.0 0 0 {name=l58 lab=vss}
-T {estimated wire load, runs to the DAC} 440 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 -90 0 0 {name=l13 lab=iref}
+C {lab_pin.sym} 580 -30 0 0 {name=l14 lab=vss}
+T {estimated wire load, runs to the DAC} 560 0 0 0 0.2 0.2 {}
