@@ -4,14 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {bias_mirror: placed by tools/xschem_place.tcl from cells/bias_mirror.cell} 0 -200 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -400 20 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 40 0 0 {name=p3 lab=idac}
-C {iopin.sym} -400 60 0 0 {name=p4 lab=vb}
-C {iopin.sym} -400 80 0 0 {name=p5 lab=vsense}
-C {iopin.sym} -400 100 0 0 {name=p6 lab=pd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Mdiode
+T {bias_mirror: PMOS mirror of I_dac; the replica output feeds vb, the cascoded sense output develops vsense across R_s} 100 -1100 0 0 0.35 0.35 {}
+C {iopin.sym} 100 -900 2 0 {name=p1 lab=vdda}
+C {iopin.sym} 100 -160 2 0 {name=p2 lab=vss}
+C {ipin.sym} 100 -760 0 0 {name=p3 lab=idac}
+C {opin.sym} 1240 -700 0 0 {name=p4 lab=vb}
+C {opin.sym} 240 -560 2 0 {name=p5 lab=vsense}
+C {ipin.sym} 950 -490 0 0 {name=p6 lab=pd}
+
+N 100 -900 180 -900 {lab=vdda}
+N 180 -900 520 -900 {lab=vdda}
+N 520 -900 820 -900 {lab=vdda}
+N 820 -900 1120 -900 {lab=vdda}
+N 1120 -900 1420 -900 {lab=vdda}
+N 100 -160 340 -160 {lab=vss}
+N 340 -160 520 -160 {lab=vss}
+N 520 -160 1020 -160 {lab=vss}
+N 1020 -160 1220 -160 {lab=vss}
+N 1220 -160 1420 -160 {lab=vss}
+
+T {MIRROR} 100 -1000 0 0 0.4 0.4 {}
+T {idac: mirror gate line} 580 -755 0 0 0.2 0.2 {layer=4}
+N 100 -760 180 -760 {lab=idac}
+N 180 -760 220 -760 {lab=idac}
+N 220 -760 480 -760 {lab=idac}
+N 480 -760 780 -760 {lab=idac}
+N 780 -760 1080 -760 {lab=idac}
+N 1080 -760 1380 -760 {lab=idac}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -820 0 1 {name=Mdiode
 w=64u
 l=0.35u
 ng=16
@@ -22,28 +42,14 @@ pd=7.438e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20.0 130.0 0 0 {name=l1 lab=idac}
-C {lab_pin.sym} -20.0 100.0 0 0 {name=l2 lab=idac}
-C {lab_pin.sym} 20.0 70.0 0 0 {name=l3 lab=vdda}
-C {lab_pin.sym} 20.0 100.0 0 0 {name=l4 lab=vdda}
-T {1 unit of 16 fingers, 4 um each} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=Mreplica
-w=512u
-l=0.35u
-ng=128
-as=9.788e-11
-ad=9.788e-11
-ps=0.0005649
-pd=0.0005649
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 420.0 130.0 0 0 {name=l5 lab=vb}
-C {lab_pin.sym} 380.0 100.0 0 0 {name=l6 lab=idac}
-C {lab_pin.sym} 420.0 70.0 0 0 {name=l7 lab=vdda}
-C {lab_pin.sym} 420.0 100.0 0 0 {name=l8 lab=vdda}
-T {8 units, overdrive under 0.12 V at 0.95 mA cold} 440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=Msense
+T {1 unit of 16 fingers, 4 um each} 100 -960 0 0 0.2 0.2 {}
+N 180 -900 180 -850 {lab=vdda}
+N 180 -820 160 -820 {lab=vdda}
+N 160 -820 160 -850 {lab=vdda}
+N 160 -850 180 -850 {lab=vdda}
+N 180 -790 180 -760 {lab=idac}
+N 220 -820 220 -760 {lab=idac}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -820 0 0 {name=Msense
 w=256u
 l=0.35u
 ng=64
@@ -54,12 +60,81 @@ pd=0.0002846
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 820.0 130.0 0 0 {name=l9 lab=nsense}
-C {lab_pin.sym} 780.0 100.0 0 0 {name=l10 lab=idac}
-C {lab_pin.sym} 820.0 70.0 0 0 {name=l11 lab=vdda}
-C {lab_pin.sym} 820.0 100.0 0 0 {name=l12 lab=vdda}
-T {4 units, 269 um2 of output gate with Mreplica} 840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=Mcascode
+T {4 units, 269 um2 of output
+gate with Mreplica} 590 -860 0 0 0.2 0.2 {}
+N 520 -900 520 -850 {lab=vdda}
+N 520 -820 540 -820 {lab=vdda}
+N 540 -820 540 -850 {lab=vdda}
+N 540 -850 520 -850 {lab=vdda}
+N 480 -820 480 -760 {lab=idac}
+N 520 -790 520 -720 {lab=nsense}
+N 520 -720 520 -670 {lab=nsense}
+C {lab_wire.sym} 520 -720 0 0 {name=l1 lab=nsense}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -820 0 0 {name=Mreplica
+w=512u
+l=0.35u
+ng=128
+as=9.788e-11
+ad=9.788e-11
+ps=0.0005649
+pd=0.0005649
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+model=sg13_lv_pmos
+spiceprefix=X}
+T {8 units, overdrive under
+0.12 V at 0.95 mA cold} 890 -860 0 0 0.2 0.2 {}
+N 820 -900 820 -850 {lab=vdda}
+N 820 -820 840 -820 {lab=vdda}
+N 840 -820 840 -850 {lab=vdda}
+N 840 -850 820 -850 {lab=vdda}
+N 780 -820 780 -760 {lab=idac}
+N 820 -790 820 -700 {lab=vb}
+
+T {SENSE CASCODE} 1100 -1000 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -820 0 0 {name=Mreturn
+w=4u
+l=0.35u
+ng=1
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-06
+pd=8.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+model=sg13_lv_pmos
+spiceprefix=X}
+T {one finger returns the
+shifter current to vb} 1190 -860 0 0 0.2 0.2 {}
+N 1120 -900 1120 -850 {lab=vdda}
+N 1120 -820 1140 -820 {lab=vdda}
+N 1140 -820 1140 -850 {lab=vdda}
+N 1140 -850 1120 -850 {lab=vdda}
+N 1080 -820 1080 -760 {lab=idac}
+N 1120 -790 1120 -700 {lab=vb}
+N 820 -700 980 -700 {lab=vb}
+N 980 -700 1120 -700 {lab=vb}
+N 1120 -700 1240 -700 {lab=vb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -820 0 0 {name=Mtap
+w=4u
+l=0.35u
+ng=1
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-06
+pd=8.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+model=sg13_lv_pmos
+spiceprefix=X}
+T {one finger, I_dac / 16
+for the shifter} 1490 -860 0 0 0.2 0.2 {}
+N 1420 -900 1420 -850 {lab=vdda}
+N 1420 -820 1440 -820 {lab=vdda}
+N 1440 -820 1440 -850 {lab=vdda}
+N 1440 -850 1420 -850 {lab=vdda}
+N 1380 -820 1380 -760 {lab=idac}
+N 1420 -790 1420 -550 {lab=ntap}
+N 1420 -550 1420 -520 {lab=ntap}
+C {lab_wire.sym} 1420 -550 0 0 {name=l2 lab=ntap}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -640 0 1 {name=Mcascode
 w=128u
 l=1u
 ng=64
@@ -70,12 +145,16 @@ pd=0.0001546
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1220.0 130.0 0 0 {name=l13 lab=vsense}
-C {lab_pin.sym} 1180.0 100.0 0 0 {name=l14 lab=ncas}
-C {lab_pin.sym} 1220.0 70.0 0 0 {name=l15 lab=nsense}
-C {lab_pin.sym} 1220.0 100.0 0 0 {name=l16 lab=nsense}
-T {holds the sense drain at vb, 64x the shifter} 1240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=Mshift
+T {holds the sense drain at vb,
+64x the shifter} 580 -630 0 0 0.2 0.2 {}
+N 520 -640 500 -640 {lab=nsense}
+N 500 -640 500 -670 {lab=nsense}
+N 500 -670 520 -670 {lab=nsense}
+N 560 -640 760 -640 {lab=ncas}
+N 760 -640 780 -640 {lab=ncas}
+N 760 -640 760 -580 {lab=ncas}
+N 760 -580 820 -580 {lab=ncas}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -640 0 0 {name=Mshift
 w=2u
 l=1u
 ng=1
@@ -86,28 +165,18 @@ pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20.0 390.0 0 0 {name=l17 lab=ncas}
-C {lab_pin.sym} -20.0 360.0 0 0 {name=l18 lab=ncas}
-C {lab_pin.sym} 20.0 330.0 0 0 {name=l19 lab=vb}
-C {lab_pin.sym} 20.0 360.0 0 0 {name=l20 lab=vb}
-T {one VSG below vb at the cascode's current density} 40 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 360 0 0 {name=Mtap
-w=4u
-l=0.35u
-ng=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 420.0 390.0 0 0 {name=l21 lab=ntap}
-C {lab_pin.sym} 380.0 360.0 0 0 {name=l22 lab=idac}
-C {lab_pin.sym} 420.0 330.0 0 0 {name=l23 lab=vdda}
-C {lab_pin.sym} 420.0 360.0 0 0 {name=l24 lab=vdda}
-T {one finger, I_dac / 16 for the shifter} 440 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=Mtapdiode
+T {one VSG below vb at the
+cascode's current density} 660 -560 0 0 0.2 0.2 {}
+N 820 -700 820 -670 {lab=vb}
+N 820 -640 840 -640 {lab=vb}
+N 840 -640 840 -670 {lab=vb}
+N 840 -670 820 -670 {lab=vb}
+N 820 -610 820 -580 {lab=ncas}
+N 820 -580 1020 -580 {lab=ncas}
+N 1020 -580 1220 -580 {lab=ncas}
+C {lab_wire.sym} 1020 -580 0 0 {name=l3 lab=ncas}
+N 1220 -580 1220 -520 {lab=ncas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -490 0 1 {name=Msink
 w=2u
 l=2u
 ng=1
@@ -118,12 +187,16 @@ pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820.0 330.0 0 0 {name=l25 lab=ntap}
-C {lab_pin.sym} 780.0 360.0 0 0 {name=l26 lab=ntap}
-C {lab_pin.sym} 820.0 390.0 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 820.0 360.0 0 0 {name=l28 lab=vss}
-T {long for a 1:1 copy into Msink} 840 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=Msink
+T {sinks the shifter current} 1140 -420 0 0 0.2 0.2 {}
+N 1220 -490 1200 -490 {lab=vss}
+N 1200 -490 1200 -460 {lab=vss}
+N 1200 -460 1220 -460 {lab=vss}
+N 1220 -460 1220 -160 {lab=vss}
+N 1260 -490 1320 -490 {lab=ntap}
+N 1320 -490 1380 -490 {lab=ntap}
+N 1320 -490 1320 -550 {lab=ntap}
+N 1320 -550 1420 -550 {lab=ntap}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -490 0 0 {name=Mtapdiode
 w=2u
 l=2u
 ng=1
@@ -134,76 +207,69 @@ pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1220.0 330.0 0 0 {name=l29 lab=ncas}
-C {lab_pin.sym} 1180.0 360.0 0 0 {name=l30 lab=ntap}
-C {lab_pin.sym} 1220.0 390.0 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 1220.0 360.0 0 0 {name=l32 lab=vss}
-T {sinks the shifter current} 1240 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=Mreturn
-w=4u
-l=0.35u
-ng=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20.0 650.0 0 0 {name=l33 lab=vb}
-C {lab_pin.sym} -20.0 620.0 0 0 {name=l34 lab=idac}
-C {lab_pin.sym} 20.0 590.0 0 0 {name=l35 lab=vdda}
-C {lab_pin.sym} 20.0 620.0 0 0 {name=l36 lab=vdda}
-T {one finger returns the shifter current to vb} 40 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 620 0 0 {name=Rsense1
-w=2u
-l=75.5u
-b=0
-body=vss
-model=rsil
-spiceprefix=X}
-C {lab_pin.sym} 400.0 590.0 0 0 {name=l37 lab=vsense}
-C {lab_pin.sym} 400.0 650.0 0 0 {name=l38 lab=nr1}
-T {R_s in four segments of 267.5 ohm} 440 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 620 0 0 {name=Rsense2
-w=2u
-l=75.5u
-b=0
-body=vss
-model=rsil
-spiceprefix=X}
-C {lab_pin.sym} 800.0 590.0 0 0 {name=l39 lab=nr1}
-C {lab_pin.sym} 800.0 650.0 0 0 {name=l40 lab=nr2}
-T {second segment of R_s} 840 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 620 0 0 {name=Rsense3
-w=2u
-l=75.5u
-b=0
-body=vss
-model=rsil
-spiceprefix=X}
-C {lab_pin.sym} 1200.0 590.0 0 0 {name=l41 lab=nr2}
-C {lab_pin.sym} 1200.0 650.0 0 0 {name=l42 lab=nr3}
-T {third segment of R_s} 1240 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=Rsense4
-w=2u
-l=75.5u
-b=0
-body=vss
-model=rsil
-spiceprefix=X}
-C {lab_pin.sym} 0.0 850.0 0 0 {name=l43 lab=nr3}
-C {lab_pin.sym} 0.0 910.0 0 0 {name=l44 lab=vss}
-T {fourth segment of R_s} 40 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 880 0 0 {name=Csense
+T {long for a 1:1 copy into Msink} 1490 -500 0 0 0.2 0.2 {}
+N 1420 -490 1440 -490 {lab=vss}
+N 1440 -490 1440 -460 {lab=vss}
+N 1440 -460 1420 -460 {lab=vss}
+N 1420 -460 1420 -160 {lab=vss}
+
+T {SENSE RESISTOR AND DECOUPLING} 100 -650 0 0 0.3 0.3 {}
+N 240 -560 340 -560 {lab=vsense}
+N 340 -560 520 -560 {lab=vsense}
+N 520 -610 520 -560 {lab=vsense}
+N 520 -560 520 -540 {lab=vsense}
+C {sg13g2_pr/cap_cmim.sym} 340 -510 0 0 {name=Csense
 w=36u
 l=36u
 model=cap_cmim
 spiceprefix=X}
-C {lab_pin.sym} 400.0 850.0 0 0 {name=l45 lab=vsense}
-C {lab_pin.sym} 400.0 910.0 0 0 {name=l46 lab=vss}
-T {about 2 pF against comparator kickback} 440 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 880 0 0 {name=Mpdvb
+T {about 2 pF against
+comparator kickback} 360 -460 0 0 0.2 0.2 {}
+N 340 -560 340 -540 {lab=vsense}
+N 340 -480 340 -160 {lab=vss}
+C {sg13g2_pr/rsil.sym} 520 -510 0 0 {name=Rsense1
+w=2u
+l=75.5u
+b=0
+body=vss
+model=rsil
+spiceprefix=X}
+T {R_s in four segments of 267.5 ohm} 660 -520 0 0 0.2 0.2 {}
+N 520 -480 520 -450 {lab=nr1}
+C {lab_wire.sym} 520 -480 0 0 {name=l4 lab=nr1}
+C {sg13g2_pr/rsil.sym} 520 -420 0 0 {name=Rsense2
+w=2u
+l=75.5u
+b=0
+body=vss
+model=rsil
+spiceprefix=X}
+T {second segment of R_s} 660 -430 0 0 0.2 0.2 {}
+N 520 -390 520 -360 {lab=nr2}
+C {lab_wire.sym} 520 -390 0 0 {name=l5 lab=nr2}
+C {sg13g2_pr/rsil.sym} 520 -330 0 0 {name=Rsense3
+w=2u
+l=75.5u
+b=0
+body=vss
+model=rsil
+spiceprefix=X}
+T {third segment of R_s} 660 -340 0 0 0.2 0.2 {}
+N 520 -300 520 -270 {lab=nr3}
+C {lab_wire.sym} 520 -300 0 0 {name=l6 lab=nr3}
+C {sg13g2_pr/rsil.sym} 520 -240 0 0 {name=Rsense4
+w=2u
+l=75.5u
+b=0
+body=vss
+model=rsil
+spiceprefix=X}
+T {fourth segment of R_s} 660 -250 0 0 0.2 0.2 {}
+N 520 -210 520 -160 {lab=vss}
+
+T {POWER-DOWN} 940 -420 0 0 0.4 0.4 {}
+N 980 -700 980 -670 {lab=vb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -640 0 0 {name=Mpdvb
 w=2u
 l=0.13u
 ng=1
@@ -214,12 +280,15 @@ pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820.0 850.0 0 0 {name=l47 lab=vb}
-C {lab_pin.sym} 780.0 880.0 0 0 {name=l48 lab=pd}
-C {lab_pin.sym} 820.0 910.0 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 820.0 880.0 0 0 {name=l50 lab=vss}
-T {pulls vb and the pair's bases to vss} 840 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=Mpdcas
+T {pulls vb and the pair's bases to vss} 1060 -660 0 0 0.2 0.2 {}
+N 940 -640 910 -640 {lab=pd}
+C {lab_pin.sym} 910 -640 0 0 {name=l7 lab=pd}
+N 980 -640 1000 -640 {lab=vss}
+N 1000 -640 1000 -610 {lab=vss}
+N 1000 -610 980 -610 {lab=vss}
+C {lab_pin.sym} 1000 -610 2 0 {name=l8 lab=vss}
+N 1020 -580 1020 -520 {lab=ncas}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -490 0 0 {name=Mpdcas
 w=0.5u
 l=0.13u
 ng=1
@@ -230,43 +299,46 @@ pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1220.0 850.0 0 0 {name=l51 lab=ncas}
-C {lab_pin.sym} 1180.0 880.0 0 0 {name=l52 lab=pd}
-C {lab_pin.sym} 1220.0 910.0 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 1220.0 880.0 0 0 {name=l54 lab=vss}
-T {keeps the cascode gate defined} 1240 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1140 0 0 {name=Cwire_idac
+T {keeps the cascode gate defined} 880 -360 0 0 0.2 0.2 {}
+N 980 -490 950 -490 {lab=pd}
+N 1020 -490 1040 -490 {lab=vss}
+N 1040 -490 1040 -460 {lab=vss}
+N 1040 -460 1020 -460 {lab=vss}
+N 1020 -460 1020 -160 {lab=vss}
+
+T {WIRE LOADS} 100 -80 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 140 60 0 0 {name=Cwire_idac
 C=50f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 0.0 1110.0 0 0 {name=l55 lab=idac}
-C {lab_pin.sym} 0.0 1170.0 0 0 {name=l56 lab=vss}
-T {estimated wire load, gate line across the mirror} 40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1140 0 0 {name=Cwire_vb
+C {lab_pin.sym} 140 30 0 0 {name=l9 lab=idac}
+C {lab_pin.sym} 140 90 0 0 {name=l10 lab=vss}
+T {estimated wire load, gate line across the mirror} 120 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 60 0 0 {name=Cwire_vb
 C=50f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 400.0 1110.0 0 0 {name=l57 lab=vb}
-C {lab_pin.sym} 400.0 1170.0 0 0 {name=l58 lab=vss}
-T {estimated wire load, runs to the core} 440 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1140 0 0 {name=Cwire_nsense
+C {lab_pin.sym} 500 30 0 0 {name=l11 lab=vb}
+C {lab_pin.sym} 500 90 0 0 {name=l12 lab=vss}
+T {estimated wire load, runs to the core} 480 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 60 0 0 {name=Cwire_nsense
 C=20f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 800.0 1110.0 0 0 {name=l59 lab=nsense}
-C {lab_pin.sym} 800.0 1170.0 0 0 {name=l60 lab=vss}
-T {estimated wire load} 840 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1140 0 0 {name=Cwire_ncas
+C {lab_pin.sym} 800 30 0 0 {name=l13 lab=nsense}
+C {lab_pin.sym} 800 90 0 0 {name=l14 lab=vss}
+T {estimated wire load} 780 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 60 0 0 {name=Cwire_ncas
 C=10f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 1200.0 1110.0 0 0 {name=l61 lab=ncas}
-C {lab_pin.sym} 1200.0 1170.0 0 0 {name=l62 lab=vss}
-T {estimated wire load} 1240 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=Cwire_vsense
+C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=ncas}
+C {lab_pin.sym} 1000 90 0 0 {name=l16 lab=vss}
+T {estimated wire load} 980 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 60 0 0 {name=Cwire_vsense
 C=30f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 0.0 1370.0 0 0 {name=l63 lab=vsense}
-C {lab_pin.sym} 0.0 1430.0 0 0 {name=l64 lab=vss}
-T {estimated wire load, runs to the comparator} 40 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 30 0 0 {name=l17 lab=vsense}
+C {lab_pin.sym} 1200 90 0 0 {name=l18 lab=vss}
+T {estimated wire load, runs to the comparator} 1180 120 0 0 0.2 0.2 {}
