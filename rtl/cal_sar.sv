@@ -20,7 +20,41 @@ module cal_sar (
     state_t     state;
     logic [2:0] bit_index;
     logic [3:0] count;
+    logic       pd_seen;
+    logic       armed;      // low until the first edge after reset
+    logic [1:0] pd_sync;
+    logic       restart;
 
+    // POWER-DOWN CAPTURE
+    // pd zeroes the bias at once, and pd_seen is set asynchronously to catch a
+    // pulse that falls between two clock edges. It is cleared only after the
+    // first synchroniser flop has taken it, to avoid losing a pulse.
+    // A flop with both an asynchronous set and reset does not map onto the
+    // kit's plain flops, which is why pd_seen has no reset. It is masked and
+    // cleared until armed rises.
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)
+            pd_seen <= 1'b1;
+        else if (!armed || pd_sync[0])
+            pd_seen <= 1'b0;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            armed   <= 1'b0;
+            pd_sync <= 2'b00;
+        end else begin
+            armed   <= 1'b1;
+            pd_sync <= {pd_sync[0], pd_seen && armed};
+        end
+    end
+
+    // The held code ignores pd. FINISH also takes the first synchroniser flop,
+    // which has had a whole period to settle, so that a pd during the LSB strobe
+    // restarts the search without a cycle more.
+    assign restart = state != HOLD && (pd_sync[1] || (state == FINISH && pd_sync[0]));
+
+    // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;
@@ -29,27 +63,19 @@ module cal_sar (
             count     <= 4'd0;
             strobe    <= 1'b0;
             done      <= 1'b0;
+        end else if (restart) begin
+            state     <= IDLE;
+            code      <= START_CODE;
+            bit_index <= 3'd4;
+            count     <= 4'd0;
+            strobe    <= 1'b0;
+            done      <= 1'b0;
         end else begin
             case (state)
-                IDLE: begin
-                    if (!pd) begin
-                        state     <= SEARCH;
-                        code      <= START_CODE;
-                        bit_index <= 3'd4;
-                        count     <= 4'd0;
-                    end
-                end
+                IDLE: state <= SEARCH;
 
-                SEARCH, FINISH: begin
-                    if (pd) begin
-                        state  <= IDLE;
-                        code   <= START_CODE;
-                        count  <= 4'd0;
-                        strobe <= 1'b0;
-                    end else if (state == FINISH) begin
-                        state <= HOLD;
-                        done  <= 1'b1;
-                    end else if (count == SETTLE_CYCLES) begin
+                SEARCH: begin
+                    if (count == SETTLE_CYCLES) begin
                         // cmp is taken at the edge that ends the strobe, because the
                         // comparator's SR latch holds it through the reset phase.
                         count  <= 4'd0;
@@ -68,7 +94,12 @@ module cal_sar (
                     end
                 end
 
-                HOLD: ;
+                FINISH: begin
+                    state <= HOLD;
+                    done  <= 1'b1;
+                end
+
+                HOLD: done <= 1'b1;
 
                 default: state <= IDLE;
             endcase
