@@ -17,7 +17,7 @@ ikick 0 kick pulse(0 100u 0.2n 5p 5p 20p 1)
 rkickp kick rf_inp 1k
 rkickn kick rf_inn 1k
 
-.save v(vdd_logic) v(vref) v(xdut.vsense) v(rf_outp) v(rf_outn) v(rf_inp) v(rf_inn)
+.save v(vdd_logic) v(vref) v(xdut.vsense) v(rf_outp) v(rf_outn)
 
 .control
 .include benches/trim.ctl
