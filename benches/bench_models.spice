@@ -6,7 +6,7 @@
 * resistance. The secondary's loss is split between its halves against ls, not
 * against each half's own inductance, which would leave the winding at Q = 18.
 .subckt balun pin pgnd sp sn ct
-.param lp=0.45n ls=0.17n k=0.75 khalf=0.5 quality=12 frequency=27e9
+.param lp=0.44n ls=0.16n k=0.75 khalf=0.5 quality=12 frequency=27e9
 .param lhalf={ls / (2 * (1 + khalf))}
 .param kprimary={k * sqrt((1 + khalf) / 2)}
 lpri pin pmid {lp}

@@ -32,7 +32,7 @@ xmixer rf_outp rf_outn 0 mixer_load
 
 * R_REF COPY
 * Same geometry as the cell's reference resistor, so the ideal current is read at this corner.
-xrcopy rcopy 0 0 rppd w=1u l=77u m=1 b=0
+xrcopy rcopy 0 0 rppd w=1u l=70u m=1 b=0
 vrcopy rcopy 0 0.4
 
 .include benches/bench_models.spice

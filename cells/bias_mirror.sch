@@ -157,17 +157,17 @@ C {lab_pin.sym} 20.0 620.0 0 0 {name=l36 lab=vdda}
 T {one finger returns the shifter current to vb} 40 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 400 620 0 0 {name=Rsense1
 w=2u
-l=75.5u
+l=68.6u
 b=0
 body=vss
 model=rsil
 spiceprefix=X}
 C {lab_pin.sym} 400.0 590.0 0 0 {name=l37 lab=vsense}
 C {lab_pin.sym} 400.0 650.0 0 0 {name=l38 lab=nr1}
-T {R_s in four segments of 267.5 ohm} 440 660 0 0 0.2 0.2 {}
+T {R_s in four segments of 243 ohm, 3.3 mA at tt} 440 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 620 0 0 {name=Rsense2
 w=2u
-l=75.5u
+l=68.6u
 b=0
 body=vss
 model=rsil
@@ -177,7 +177,7 @@ C {lab_pin.sym} 800.0 650.0 0 0 {name=l40 lab=nr2}
 T {second segment of R_s} 840 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1200 620 0 0 {name=Rsense3
 w=2u
-l=75.5u
+l=68.6u
 b=0
 body=vss
 model=rsil
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1200.0 650.0 0 0 {name=l42 lab=nr3}
 T {third segment of R_s} 1240 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 880 0 0 {name=Rsense4
 w=2u
-l=75.5u
+l=68.6u
 b=0
 body=vss
 model=rsil

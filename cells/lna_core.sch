@@ -162,21 +162,21 @@ C {lab_pin.sym} 1220.0 910.0 0 0 {name=l63 lab=rf_inn}
 C {lab_pin.sym} 1220.0 880.0 0 0 {name=l64 lab=vss}
 T {16 emitters a side: r_b about 6 ohm} 1240 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1140 0 0 {name=CC1
-w=14.1u
-l=14.1u
+w=16.3u
+l=16.3u
 model=cap_cmim
 spiceprefix=X}
 C {lab_pin.sym} 0.0 1110.0 0 0 {name=l65 lab=rf_inp}
 C {lab_pin.sym} 0.0 1170.0 0 0 {name=l66 lab=base_n}
-T {300 fF: boost 2Cc/(Cc+Cpi) about 1.6} 40 1180 0 0 0.2 0.2 {}
+T {400 fF: boost 2Cc/(Cc+Cpi) about 1.7} 40 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1140 0 0 {name=CC2
-w=14.1u
-l=14.1u
+w=16.3u
+l=16.3u
 model=cap_cmim
 spiceprefix=X}
 C {lab_pin.sym} 400.0 1110.0 0 0 {name=l67 lab=rf_inn}
 C {lab_pin.sym} 400.0 1170.0 0 0 {name=l68 lab=base_p}
-T {300 fF: boost 2Cc/(Cc+Cpi) about 1.6} 440 1180 0 0 0.2 0.2 {}
+T {400 fF: boost 2Cc/(Cc+Cpi) about 1.7} 440 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1140 0 0 {name=CIN
 w=10.6u
 l=10.6u
@@ -270,164 +270,200 @@ C {lab_pin.sym} 1200.0 1630.0 0 0 {name=l87 lab=vload}
 C {lab_pin.sym} 1200.0 1690.0 0 0 {name=l88 lab=vss}
 T {2 pF: coil centre decoupling} 1240 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1920 0 0 {name=QR_1
-Nx=2
+Nx=1
 model=npn13G2
 spiceprefix=X}
 C {lab_pin.sym} 20.0 1890.0 0 0 {name=l89 lab=vb}
 C {lab_pin.sym} -20.0 1920.0 0 0 {name=l90 lab=base_r}
 C {lab_pin.sym} 20.0 1950.0 0 0 {name=l91 lab=emitter_r_1}
 C {lab_pin.sym} 20.0 1920.0 0 0 {name=l92 lab=vss}
-T {a quarter of the pair: same density} 40 1960 0 0 0.2 0.2 {}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 40 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 1920 0 0 {name=QR_2
-Nx=2
+Nx=1
 model=npn13G2
 spiceprefix=X}
 C {lab_pin.sym} 420.0 1890.0 0 0 {name=l93 lab=vb}
 C {lab_pin.sym} 380.0 1920.0 0 0 {name=l94 lab=base_r}
 C {lab_pin.sym} 420.0 1950.0 0 0 {name=l95 lab=emitter_r_1}
 C {lab_pin.sym} 420.0 1920.0 0 0 {name=l96 lab=vss}
-T {a quarter of the pair: same density} 440 1960 0 0 0.2 0.2 {}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 440 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 1920 0 0 {name=QR_3
-Nx=2
+Nx=1
 model=npn13G2
 spiceprefix=X}
 C {lab_pin.sym} 820.0 1890.0 0 0 {name=l97 lab=vb}
 C {lab_pin.sym} 780.0 1920.0 0 0 {name=l98 lab=base_r}
 C {lab_pin.sym} 820.0 1950.0 0 0 {name=l99 lab=emitter_r_1}
 C {lab_pin.sym} 820.0 1920.0 0 0 {name=l100 lab=vss}
-T {a quarter of the pair: same density} 840 1960 0 0 0.2 0.2 {}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 840 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 1920 0 0 {name=QR_4
-Nx=2
+Nx=1
 model=npn13G2
 spiceprefix=X}
 C {lab_pin.sym} 1220.0 1890.0 0 0 {name=l101 lab=vb}
 C {lab_pin.sym} 1180.0 1920.0 0 0 {name=l102 lab=base_r}
 C {lab_pin.sym} 1220.0 1950.0 0 0 {name=l103 lab=emitter_r_1}
 C {lab_pin.sym} 1220.0 1920.0 0 0 {name=l104 lab=vss}
-T {a quarter of the pair: same density} 1240 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2180 0 0 {name=RBR1
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 1240 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 2180 0 0 {name=QR_5
+Nx=1
+model=npn13G2
+spiceprefix=X}
+C {lab_pin.sym} 20.0 2150.0 0 0 {name=l105 lab=vb}
+C {lab_pin.sym} -20.0 2180.0 0 0 {name=l106 lab=base_r}
+C {lab_pin.sym} 20.0 2210.0 0 0 {name=l107 lab=emitter_r_1}
+C {lab_pin.sym} 20.0 2180.0 0 0 {name=l108 lab=vss}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 40 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 2180 0 0 {name=QR_6
+Nx=1
+model=npn13G2
+spiceprefix=X}
+C {lab_pin.sym} 420.0 2150.0 0 0 {name=l109 lab=vb}
+C {lab_pin.sym} 380.0 2180.0 0 0 {name=l110 lab=base_r}
+C {lab_pin.sym} 420.0 2210.0 0 0 {name=l111 lab=emitter_r_1}
+C {lab_pin.sym} 420.0 2180.0 0 0 {name=l112 lab=vss}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 440 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 2180 0 0 {name=QR_7
+Nx=1
+model=npn13G2
+spiceprefix=X}
+C {lab_pin.sym} 820.0 2150.0 0 0 {name=l113 lab=vb}
+C {lab_pin.sym} 780.0 2180.0 0 0 {name=l114 lab=base_r}
+C {lab_pin.sym} 820.0 2210.0 0 0 {name=l115 lab=emitter_r_1}
+C {lab_pin.sym} 820.0 2180.0 0 0 {name=l116 lab=vss}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 840 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 2180 0 0 {name=QR_8
+Nx=1
+model=npn13G2
+spiceprefix=X}
+C {lab_pin.sym} 1220.0 2150.0 0 0 {name=l117 lab=vb}
+C {lab_pin.sym} 1180.0 2180.0 0 0 {name=l118 lab=base_r}
+C {lab_pin.sym} 1220.0 2210.0 0 0 {name=l119 lab=emitter_r_1}
+C {lab_pin.sym} 1220.0 2180.0 0 0 {name=l120 lab=vss}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 1240 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2440 0 0 {name=RBR1
 w=0.5u
 l=3.6u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-C {lab_pin.sym} 0.0 2150.0 0 0 {name=l105 lab=vb}
-C {lab_pin.sym} 0.0 2210.0 0 0 {name=l106 lab=base_r_mid}
-T {2 R_b in series: same base drop} 40 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2180 0 0 {name=RBR2
+C {lab_pin.sym} 0.0 2410.0 0 0 {name=l121 lab=vb}
+C {lab_pin.sym} 0.0 2470.0 0 0 {name=l122 lab=base_r_mid}
+T {2 R_b in series: same base drop} 40 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2440 0 0 {name=RBR2
 w=0.5u
 l=3.6u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-C {lab_pin.sym} 400.0 2150.0 0 0 {name=l107 lab=base_r_mid}
-C {lab_pin.sym} 400.0 2210.0 0 0 {name=l108 lab=base_r}
-T {2 R_b in series: same base drop} 440 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 2180 0 0 {name=RER1
+C {lab_pin.sym} 400.0 2410.0 0 0 {name=l123 lab=base_r_mid}
+C {lab_pin.sym} 400.0 2470.0 0 0 {name=l124 lab=base_r}
+T {2 R_b in series: same base drop} 440 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2440 0 0 {name=RER1
 w=10u
 l=1.27u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-C {lab_pin.sym} 800.0 2150.0 0 0 {name=l109 lab=emitter_r_1}
-C {lab_pin.sym} 800.0 2210.0 0 0 {name=l110 lab=emitter_r_2}
-T {4 R_ct in series: same emitter drop} 840 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 2180 0 0 {name=RER2
+C {lab_pin.sym} 800.0 2410.0 0 0 {name=l125 lab=emitter_r_1}
+C {lab_pin.sym} 800.0 2470.0 0 0 {name=l126 lab=emitter_r_2}
+T {4 R_ct in series: same emitter drop} 840 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2440 0 0 {name=RER2
 w=10u
 l=1.27u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-C {lab_pin.sym} 1200.0 2150.0 0 0 {name=l111 lab=emitter_r_2}
-C {lab_pin.sym} 1200.0 2210.0 0 0 {name=l112 lab=emitter_r_3}
-T {4 R_ct in series: same emitter drop} 1240 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2440 0 0 {name=RER3
+C {lab_pin.sym} 1200.0 2410.0 0 0 {name=l127 lab=emitter_r_2}
+C {lab_pin.sym} 1200.0 2470.0 0 0 {name=l128 lab=emitter_r_3}
+T {4 R_ct in series: same emitter drop} 1240 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=RER3
 w=10u
 l=1.27u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-C {lab_pin.sym} 0.0 2410.0 0 0 {name=l113 lab=emitter_r_3}
-C {lab_pin.sym} 0.0 2470.0 0 0 {name=l114 lab=emitter_r_4}
-T {4 R_ct in series: same emitter drop} 40 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2440 0 0 {name=RER4
+C {lab_pin.sym} 0.0 2670.0 0 0 {name=l129 lab=emitter_r_3}
+C {lab_pin.sym} 0.0 2730.0 0 0 {name=l130 lab=emitter_r_4}
+T {4 R_ct in series: same emitter drop} 40 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2700 0 0 {name=RER4
 w=10u
 l=1.27u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-C {lab_pin.sym} 400.0 2410.0 0 0 {name=l115 lab=emitter_r_4}
-C {lab_pin.sym} 400.0 2470.0 0 0 {name=l116 lab=emitter_r_5}
-T {4 R_ct in series: same emitter drop} 440 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 2440 0 0 {name=RHW
+C {lab_pin.sym} 400.0 2670.0 0 0 {name=l131 lab=emitter_r_4}
+C {lab_pin.sym} 400.0 2730.0 0 0 {name=l132 lab=emitter_r_5}
+T {4 R_ct in series: same emitter drop} 440 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 800 2700 0 0 {name=RHW
 w=10u
-l=2.15u
+l=2.02u
 b=0
 body=vss
 model=rsil
 spiceprefix=X}
-C {lab_pin.sym} 800.0 2410.0 0 0 {name=l117 lab=emitter_r_5}
-C {lab_pin.sym} 800.0 2470.0 0 0 {name=l118 lab=vss}
-T {2.4 ohm: twice the balun half winding} 840 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2440 0 0 {name=CWIP
+C {lab_pin.sym} 800.0 2670.0 0 0 {name=l133 lab=emitter_r_5}
+C {lab_pin.sym} 800.0 2730.0 0 0 {name=l134 lab=vss}
+T {2.26 ohm: twice the balun half winding} 840 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=CWIP
 C=10f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 1200.0 2410.0 0 0 {name=l119 lab=rf_inp}
-C {lab_pin.sym} 1200.0 2470.0 0 0 {name=l120 lab=vss}
-T {emitter bus} 1240 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=CWIN
+C {lab_pin.sym} 1200.0 2670.0 0 0 {name=l135 lab=rf_inp}
+C {lab_pin.sym} 1200.0 2730.0 0 0 {name=l136 lab=vss}
+T {emitter bus} 1240 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2960 0 0 {name=CWIN
 C=10f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 0.0 2670.0 0 0 {name=l121 lab=rf_inn}
-C {lab_pin.sym} 0.0 2730.0 0 0 {name=l122 lab=vss}
-T {emitter bus} 40 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 2700 0 0 {name=CWBP
+C {lab_pin.sym} 0.0 2930.0 0 0 {name=l137 lab=rf_inn}
+C {lab_pin.sym} 0.0 2990.0 0 0 {name=l138 lab=vss}
+T {emitter bus} 40 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 2960 0 0 {name=CWBP
 C=5f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 400.0 2670.0 0 0 {name=l123 lab=base_p}
-C {lab_pin.sym} 400.0 2730.0 0 0 {name=l124 lab=vss}
-T {base bus} 440 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2700 0 0 {name=CWBN
+C {lab_pin.sym} 400.0 2930.0 0 0 {name=l139 lab=base_p}
+C {lab_pin.sym} 400.0 2990.0 0 0 {name=l140 lab=vss}
+T {base bus} 440 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 2960 0 0 {name=CWBN
 C=5f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 800.0 2670.0 0 0 {name=l125 lab=base_n}
-C {lab_pin.sym} 800.0 2730.0 0 0 {name=l126 lab=vss}
-T {base bus} 840 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=CWOP
+C {lab_pin.sym} 800.0 2930.0 0 0 {name=l141 lab=base_n}
+C {lab_pin.sym} 800.0 2990.0 0 0 {name=l142 lab=vss}
+T {base bus} 840 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 2960 0 0 {name=CWOP
 C=8f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 1200.0 2670.0 0 0 {name=l127 lab=rf_outp}
-C {lab_pin.sym} 1200.0 2730.0 0 0 {name=l128 lab=vss}
-T {collector bus} 1240 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2960 0 0 {name=CWON
+C {lab_pin.sym} 1200.0 2930.0 0 0 {name=l143 lab=rf_outp}
+C {lab_pin.sym} 1200.0 2990.0 0 0 {name=l144 lab=vss}
+T {collector bus} 1240 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3220 0 0 {name=CWON
 C=8f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 0.0 2930.0 0 0 {name=l129 lab=rf_outn}
-C {lab_pin.sym} 0.0 2990.0 0 0 {name=l130 lab=vss}
-T {collector bus} 40 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 2960 0 0 {name=CWVB
+C {lab_pin.sym} 0.0 3190.0 0 0 {name=l145 lab=rf_outn}
+C {lab_pin.sym} 0.0 3250.0 0 0 {name=l146 lab=vss}
+T {collector bus} 40 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 3220 0 0 {name=CWVB
 C=5f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 400.0 2930.0 0 0 {name=l131 lab=vb}
-C {lab_pin.sym} 400.0 2990.0 0 0 {name=l132 lab=vss}
-T {bias net} 440 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2960 0 0 {name=CWCT
+C {lab_pin.sym} 400.0 3190.0 0 0 {name=l147 lab=vb}
+C {lab_pin.sym} 400.0 3250.0 0 0 {name=l148 lab=vss}
+T {bias net} 440 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 3220 0 0 {name=CWCT
 C=5f
 model=cparasitic
 spiceprefix=X}
-C {lab_pin.sym} 800.0 2930.0 0 0 {name=l133 lab=rf_ct}
-C {lab_pin.sym} 800.0 2990.0 0 0 {name=l134 lab=vss}
-T {centre tap strap} 840 3000 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800.0 3190.0 0 0 {name=l149 lab=rf_ct}
+C {lab_pin.sym} 800.0 3250.0 0 0 {name=l150 lab=vss}
+T {centre tap strap} 840 3260 0 0 0.2 0.2 {}

@@ -159,14 +159,14 @@ C {lab_pin.sym} 420.0 620.0 0 0 {name=l36 lab=vss}
 T {wide for a low VGS} 440 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 620 0 0 {name=Rref
 w=1u
-l=77u
+l=70u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
 C {lab_pin.sym} 800.0 590.0 0 0 {name=l37 lab=fb}
 C {lab_pin.sym} 800.0 650.0 0 0 {name=l38 lab=vss}
-T {20 kOhm, I_ref = vref / R_ref} 840 660 0 0 0.2 0.2 {}
+T {18.2 kOhm, I_ref = vref / R_ref, scaled with R_s} 840 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 620 0 0 {name=Mpd
 w=1u
 l=0.13u
