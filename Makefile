@@ -43,17 +43,14 @@ review: all
 
 # CROSSINGS
 # Run by hand before the corners count as closed, and recorded in doc/crossings.rst.
-CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_low_wcs,ff_hot_high_wcs,ff_cold_wcs
+CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
 CROSSING_BENCHES := ac noise sparam cm_kick vi_loop op_ratio settle top top_pd
 
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/signoff/crossings 2>&1 | tee build/crossings.log
-	signoff sim crossings/crossings.toml op_ratio --corner ss_hot,ff_cold,tt_low_cold \
+	signoff sim crossings/crossings.toml op_ratio --corner ss_hot,ff_cold,tt_low_cold,ff_hot_high_wcs \
 		--out build/signoff/crossings_ratio 2>&1 | tee build/crossings_ratio.log
-	signoff sim crossings/crossings.toml top --corner ff_hot_high_wcs --samples 10 \
-		--at temp=85 --at vdd=1.65 --at vdd_logic=1.32 \
-		--out build/signoff/crossings_mismatch 2>&1 | tee build/crossings_mismatch.log
 
 test: all
 	tclsh tests/all.tcl

@@ -47,3 +47,21 @@ Balun secondary at Q = 18
 
 Replica ratio taken from the collector current
    The operating-point ratio compared the pair's emitter current with the replica's collector current, so the replica's base current showed up as a 0.5 % error that is not there. Both sides are now emitter currents.
+
+Noise and match margin out of reach together
+   We aimed for NF at most 4.6 dB and S11 at most -8.5 dB at every corner before drawing the core. The calibrated current follows 1/R(rsil), so gm spreads about 3:1 from ss_hot to ff_cold. NF is worst at ss_hot (low gm) and S11 at ff_cold (high gm), and every lever moved the two along one trade. Three attempts were made on the schematic, at tt, ss_hot, ff_cold and ss, -40 C with bcs passives:
+
+   - Current alone, with the replica and sense shares halved to pay for it: +35 % gave NF 4.65 dB at ss_hot but S11 -6.9 dB at ff_cold.
+   - The match re-centred over a grid of Ls 0.14-0.23 nH, Lp 0.35-0.55 nH and C_in 80-260 fF at +30 % current: the best point had NF 4.44 dB with S11 -6.3 dB, and the best S11 (-8.0 dB) came with NF 5.35 dB.
+   - A pattern search over current, Ls, Lp, C_in and Cc (300-700 fF), and the emitter count (6-10 instances a side): the best balanced point left 0.21 dB on both rows.
+
+   At ss_hot the output noise splits into the port 35 %, the balun 21 % (mostly the secondary's series loss against the pair's 8-10 ohm series input), collector shot noise 20 %, base resistance 9 %, the load coils 5 %, R_L 4 % and the mixer 1.5 %. The chosen point is 10 % more current (R_s 973 ohm, R_ref 18.2 kOhm so the codes stay put), Ls 0.16 nH, Lp 0.44 nH and Cc 400 fF. It gives NF 4.78 dB at ss_hot and S11 -7.20 dB at ff_cold, against 4.97 dB and -7.55 dB before. The halved replica share was dropped again, because the current it paid for bought no margin.
+
+Comparator decided by its reset switches
+   At ff, 85 C, 1.65 V with wcs passives, one sample of the mismatch set held code 7 with vsense 10 % above vref. The comparator had decided vsense < vref with vsense 19 mV above it. The reset switches shared the deliberately slow strobe inverter with the tail, so the input pair's current flowed into the half-off switches for several nanoseconds, and the switches' own mismatch decided the latch when they let go. The resets now have a fast inverter of their own and open before the tail turns on. The same sample then searched correctly.
+
+Replica matching weakest when hot
+   The calibration budget was drawn up at -40 C, where R_ct drops 0.15 V against a VT of 20 mV. At 85 C and the lowest current the drop is about 0.1 V against 31 mV, so the replica's area draw is degenerated less. At ff, 85 C, 1.65 V with wcs passives two of ten samples gave 6.2 % and 7.0 %. The replica is now eight npn13G2 of Nx = 1 in place of four of Nx = 2, which keeps the emitter count and current and halves the replica's variance.
+
+pd pulse between clock edges
+   A 0.5 us ``pd`` pulse just ahead of the MSB strobe held code 16 where 12 is right (10.7 % at tt), because cal_sar sampled ``pd`` on clock edges only. A flop set directly by ``pd`` and a two-flop synchroniser now restart the search. The first version gave that flop both an asynchronous set and reset, which Yosys refused for the kit's cells, so the flop is cleared by a synchronous ``armed`` flag after reset instead. A scratch Icarus sweep then showed that a ``pd`` rising exactly at the LSB strobe was missed, because FINISH saw only the second synchroniser flop. FINISH now also reads the first one.
