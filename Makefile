@@ -51,6 +51,9 @@ crossings: all
 		--out build/signoff/crossings 2>&1 | tee build/crossings.log
 	signoff sim crossings/crossings.toml op_ratio --corner ss_hot,ff_cold,tt_low_cold,ff_hot_high_wcs \
 		--out build/signoff/crossings_ratio 2>&1 | tee build/crossings_ratio.log
+	signoff sim crossings/crossings.toml top --corner ss_cold_bcs --samples 10 \
+		--at temp=-40 --at vdd=1.35 --at vdd_logic=1.08 \
+		--out build/signoff/crossings_mismatch 2>&1 | tee build/crossings_mismatch.log
 
 test: all
 	tclsh tests/all.tcl

@@ -114,5 +114,5 @@ Ten fixed-seed samples at ff, 85 C, 1.65 V with wcs passives gave a worst calibr
 What the crossings leave open
 -----------------------------
 
-- At ss_cold_bcs the search lands on code 29 of 31. The fixed-seed set moves the cold codes by up to three, so that crossing is two codes from the end of the DAC's range. The mismatch set was not run there.
+- At ss_cold_bcs the search lands on code 29 of 31. The ten-sample set there (third command of ``make crossings``) gave codes 28 to 31 and a worst error of 3.63 %, so the budget closes, but one sample used the last code of the DAC.
 - S11 at ss_cold_bcs (-7.87 dB) is 0.87 dB inside the limit, so the locked ff_cold corner (-7.20 dB) stays the worst case.

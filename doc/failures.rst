@@ -65,3 +65,6 @@ Replica matching weakest when hot
 
 pd pulse between clock edges
    A 0.5 us ``pd`` pulse just ahead of the MSB strobe held code 16 where 12 is right (10.7 % at tt), because cal_sar sampled ``pd`` on clock edges only. A flop set directly by ``pd`` and a two-flop synchroniser now restart the search. The first version gave that flop both an asynchronous set and reset, which Yosys refused for the kit's cells, so the flop is cleared by a synchronous ``armed`` flag after reset instead. A scratch Icarus sweep then showed that a ``pd`` rising exactly at the LSB strobe was missed, because FINISH saw only the second synchroniser flop. FINISH now also reads the first one.
+
+Collector buses of the first placement
+   The first placement of the core put 52 fF of wiring on each collector (23 fF of it to vss and 6 fF to ``vb``), 60 fF on each emitter (24 fF of it to the other emitter) and 31 fF on each base. With these loads added to the schematic the gain at ss_hot fell from 13.6 to 7.1 dB and NF rose to 5.19 dB, because the extra collector capacitance detunes the shunt-peaked load, and a smaller coil to retune it lowers the load's parallel resistance (Q times omega L) in proportion. With a third of that collector capacitance the gain at ss_hot is 11.9 dB and NF 4.87 dB, with C_in brought from 170 to 145 fF to absorb the emitter-to-emitter coupling. The collector buses must therefore run on the top metals, short and away from ``vb``.
