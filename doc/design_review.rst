@@ -70,3 +70,78 @@ Findings
      - blocking
      - A PMOS cascode on the sense output only. Its gate comes from a diode hung from ``vb`` at the cascode's current density, fed by a tap of the DAC current that is returned to ``vb``.
      - Scratch operating points of ``bias_mirror``: sense error -6.3 % without and -0.07 % with the cascode at tt, -11.3 % and -0.45 % at 1.35 V and -40 C. The planted fault ``sense_uncascoded`` takes the cascode out, and the ``top`` bench then gives cal_error 7.5 % at tt and 12.0 % at ss_cold (``signoff sim`` on a patched copy before the balun correction), so the cal_error row catches the case. The CI run caught the fault again after the correction.
+
+Review of the landed circuit
+----------------------------
+
+The landed circuit was reviewed by reading its netlists and benches and by short runs of its own benches. The findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and result
+   * - D1
+     - NF 4.97 dB at ss_hot and S11 -7.55 dB at ff_cold on the schematic, with both rows taken on the extracted core.
+     - blocking for the layout
+     - 10 % more core current, Ls 0.16 nH, Lp 0.44 nH, Cc 400 fF, centred between ss_hot and ff_cold. The aim of 4.6 dB and -8.5 dB was not reached. Three attempts are recorded in doc/failures.rst.
+     - ``noise`` and ``sparam`` benches at every corner of the configuration (schematic, ``signoff sim`` on 2026-12-22): NF 4.78 dB at ss_hot, S11 -7.20 dB at ff_cold. The extracted figures are in the README.
+   * - D2
+     - Nothing showed the stability of the common mode, in which the cross-coupled pair is a loop too.
+     - major
+     - A common-mode kick bench, ``cm_kick``, and the row ``cm_stability`` (at most 5 % left 2 ns after the kick).
+     - ``cm_kick`` at every corner (schematic, ``signoff sim``): at most 1.60 % (ss_hot), and at most 1.70 % at the crossings (``make crossings``).
+   * - D3
+     - A ``pd`` pulse between two clock edges held code 16 in place of 12 (10.7 % at tt).
+     - major
+     - ``pd`` sets a flop directly, and a two-flop synchroniser restarts the search.
+     - ``top_pd`` bench and the row ``pd_pulse`` at every corner: the same code as ``top`` at every corner and crossing, in 71 cycles. With the old logic the bench held code 16 (10.7 %).
+   * - D4
+     - An unsynchronised ``pd`` edge at the FINISH edge could split the state and code flops and leave HOLD with ``done`` low.
+     - minor
+     - ``pd`` reaches the state machine only through the synchroniser, HOLD is entered at the edge that sets ``done`` and keeps it high, and FINISH also takes the first synchroniser flop.
+     - A scratch Icarus sweep of 5780 ``pd`` pulses and edges over the whole search found no case with ``done`` low in HOLD (not committed). The logic's own bench is not built yet.
+   * - D5
+     - The leaves were written by a schematic writer from device lists.
+     - style
+     - The five schematics are drawn in xschem and are the sources. The writer and the lists are gone.
+     - ``make match``: netgen matched each old netlist against the drawn one.
+
+Review of the changed plan
+--------------------------
+
+The changes above (balun, replica, current and comparator reset) were reviewed from the specification and the changed plan alone, by hand calculation and small scratch simulations of a rebuilt bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and result
+   * - E1
+     - The plan enters layout with 0.22 dB of NF margin at ss_hot and 0.20 dB of S11 margin at ff_cold. In the rebuilt bench 1.5 ohm in each emitter lead takes NF at ss_hot to 5.01 dB, and 2 ohm in each base lead takes S11 at ff_cold to -6.99 dB.
+     - major
+     - Not fixed in the circuit, because the three attempts of doc/failures.rst found no point with more margin on both rows. The layout keeps the emitter and base leads short and wide. The extraction is capacitance only, so lead resistance is not in the signed-off figures.
+     - ``noise`` and ``sparam`` on the extracted core at every corner in CI.
+   * - E2
+     - VCE at ff, 85 C, 1.65 V with wcs passives is 1.40 V, and the row's corners did not include it.
+     - minor
+     - That case is a corner of the project's configuration (``ff_hot_high_wcs``), so the ``vce`` row is judged there.
+     - ``ac`` bench at ff_hot_high_wcs in CI: 1.40 V on the schematic.
+   * - E3
+     - With ``pd`` asserted at 1.65 V, VCE is 1.65 V, above the 1.5 V of the specification and the kit's 1.6 V.
+     - minor
+     - None. The bases are held at vss in power-down, so the breakdown that applies is BVCES, and the 1.5 V rule is taken in operation (R9).
+     - ``pd`` bench prints ``vce_pd_v``: 1.65 V at ff_cold.
+   * - E4
+     - From R_ref / R_s = 18.2 kOhm / 973 ohm the search should land on code 13, but the table gave code 12.
+     - minor
+     - None needed. The kit resistors' end and contact resistance and the DAC's own ratios move the ratio, and the search lands where the current meets the reference. The top bench prints the code it finds.
+     - ``top`` bench at tt: code 12, cal_error 0.08 % (schematic, ``signoff sim``).
