@@ -4,7 +4,7 @@ NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pipcal_lna.toml
 
-.PHONY: all netlists rtl main review test match clean
+.PHONY: all netlists rtl main review crossings test match clean
 
 all: netlists rtl benches/tone.spice
 
@@ -63,12 +63,13 @@ match: $(NETLISTS)
 		netgen -batch lvs "$(MATCH)/old/$$cell.spice $$cell" "build/xschem/$$cell.spice $$cell" \
 			$(NETGEN_SETUP) $(MATCH)/$$cell.out > $(MATCH)/$$cell.log 2>&1; \
 		verdict=$$(grep -h 'Final result' $(MATCH)/$$cell.out | tail -1); \
+		if grep -q 'Property errors were found' $(MATCH)/$$cell.out; then verdict="$$verdict Property errors were found."; fi; \
 		grep -v '^\*' $(MATCH)/old/$$cell.spice | sort > $(MATCH)/$$cell.old.lines; \
 		grep -v '^\*' build/xschem/$$cell.spice | sort > $(MATCH)/$$cell.new.lines; \
 		if cmp -s $(MATCH)/$$cell.old.lines $(MATCH)/$$cell.new.lines; then lines="device lines equal"; \
 		else lines="device lines DIFFER (diff $(MATCH)/$$cell.old.lines $(MATCH)/$$cell.new.lines)"; status=1; fi; \
 		echo "match: $$cell: netgen: $${verdict:-no verdict, see $(MATCH)/$$cell.log}; $$lines"; \
-		case "$$verdict" in *"Circuits match uniquely"*) ;; *) status=1 ;; esac; \
+		case "$$verdict" in *"Circuits match uniquely.") ;; *) status=1 ;; esac; \
 	done; exit $$status
 
 # JOBS
@@ -78,6 +79,20 @@ main: all
 review: all
 	signoff sim $(CONFIG) op_ratio --corner tt
 	signoff sim $(CONFIG) settle --corner tt
+
+# CROSSINGS
+# Run by hand before the corners count as closed, and recorded in doc/crossings.rst.
+CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
+CROSSING_BENCHES := ac noise sparam cm_kick vi_loop op_ratio settle top top_pd
+
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out build/signoff/crossings 2>&1 | tee build/crossings.log
+	signoff sim crossings/crossings.toml op_ratio --corner ss_hot,ff_cold,tt_low_cold,ff_hot_high_wcs \
+		--out build/signoff/crossings_ratio 2>&1 | tee build/crossings_ratio.log
+	signoff sim crossings/crossings.toml top --corner ss_cold_bcs --samples 10 \
+		--at temp=-40 --at vdd=1.35 --at vdd_logic=1.08 \
+		--out build/signoff/crossings_mismatch 2>&1 | tee build/crossings_mismatch.log
 
 test: all
 	tclsh tests/all.tcl

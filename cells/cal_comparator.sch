@@ -28,7 +28,7 @@ N 1360 -160 1730 -160 {lab=vss}
 N 1730 -160 2030 -160 {lab=vss}
 N 2030 -160 2360 -160 {lab=vss}
 
-T {STROBE INVERTER} 0 -1020 0 0 0.4 0.4 {}
+T {STROBE AND RELEASE INVERTERS} -200 -1020 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -780 0 0 {name=mclkp
 w=1u
 l=0.13u
@@ -66,11 +66,53 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=
 model=sg13_lv_nmos
 spiceprefix=X}
 T {weak on purpose, so the tail turns on over about 10 ns
-and the kickback on the inputs stays small} 0 -580 0 0 0.2 0.2 {}
+and the kickback on the inputs stays small} -380 -665 0 0 0.2 0.2 {}
 N 120 -640 140 -640 {lab=vss}
 N 140 -640 140 -610 {lab=vss}
 N 140 -610 120 -610 {lab=vss}
-N 120 -610 120 -160 {lab=vss}
+C {lab_pin.sym} 140 -610 2 0 {name=l65 lab=vss}
+N 60 -640 60 -500 {lab=strobe}
+N 60 -500 80 -500 {lab=strobe}
+N 60 -500 60 -360 {lab=strobe}
+N 60 -360 80 -360 {lab=strobe}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -500 0 0 {name=mrelp
+w=1u
+l=0.13u
+ng=1
+as=3.4e-13
+ad=3.4e-13
+ps=2.68e-06
+pd=2.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+model=sg13_lv_pmos
+spiceprefix=X}
+T {fast edge, so the resets open
+before the slow tail turns on} -210 -520 0 0 0.2 0.2 {}
+N 120 -500 140 -500 {lab=vdd_logic}
+N 140 -500 140 -530 {lab=vdd_logic}
+N 140 -530 120 -530 {lab=vdd_logic}
+C {lab_pin.sym} 140 -530 2 0 {name=l66 lab=vdd_logic}
+N 120 -470 120 -430 {lab=release}
+N 120 -430 120 -390 {lab=release}
+N 120 -430 200 -430 {lab=release}
+C {lab_pin.sym} 200 -430 2 0 {name=l67 lab=release}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -360 0 0 {name=mreln
+w=0.5u
+l=0.13u
+ng=1
+as=1.7e-13
+ad=1.7e-13
+ps=1.68e-06
+pd=1.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
+model=sg13_lv_nmos
+spiceprefix=X}
+T {fast edge, so the resets open
+before the slow tail turns on} -210 -380 0 0 0.2 0.2 {}
+N 120 -360 140 -360 {lab=vss}
+N 140 -360 140 -330 {lab=vss}
+N 140 -330 120 -330 {lab=vss}
+N 120 -330 120 -160 {lab=vss}
 
 T {TAIL AND INPUT PAIR} 440 -1020 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -830 0 0 {name=mtail
@@ -230,8 +272,8 @@ spiceprefix=X}
 T {clears xp so that no
 charge carries over} 240 -680 0 0 0.2 0.2 {}
 N 420 -630 560 -630 {lab=xp}
-N 380 -600 360 -600 {lab=strobe_n}
-C {lab_pin.sym} 360 -600 0 0 {name=l12 lab=strobe_n}
+N 380 -600 360 -600 {lab=release}
+C {lab_pin.sym} 360 -600 0 0 {name=l12 lab=release}
 N 420 -600 440 -600 {lab=vss}
 N 440 -600 440 -570 {lab=vss}
 N 440 -570 420 -570 {lab=vss}
@@ -251,8 +293,8 @@ spiceprefix=X}
 T {clears outn while
 the strobe is low} 240 -530 0 0 0.2 0.2 {}
 N 420 -500 560 -500 {lab=outn}
-N 380 -470 360 -470 {lab=strobe_n}
-C {lab_pin.sym} 360 -470 0 0 {name=l14 lab=strobe_n}
+N 380 -470 360 -470 {lab=release}
+C {lab_pin.sym} 360 -470 0 0 {name=l14 lab=release}
 N 420 -470 440 -470 {lab=vss}
 N 440 -470 440 -440 {lab=vss}
 N 440 -440 420 -440 {lab=vss}
@@ -272,8 +314,8 @@ spiceprefix=X}
 T {clears xn so that no
 charge carries over} 1160 -660 0 0 0.2 0.2 {}
 N 960 -630 1100 -630 {lab=xn}
-N 1140 -600 1160 -600 {lab=strobe_n}
-C {lab_pin.sym} 1160 -600 2 0 {name=l16 lab=strobe_n}
+N 1140 -600 1160 -600 {lab=release}
+C {lab_pin.sym} 1160 -600 2 0 {name=l16 lab=release}
 N 1100 -600 1080 -600 {lab=vss}
 N 1080 -600 1080 -570 {lab=vss}
 N 1080 -570 1100 -570 {lab=vss}
@@ -293,8 +335,8 @@ spiceprefix=X}
 T {clears outp while
 the strobe is low} 1160 -530 0 0 0.2 0.2 {}
 N 960 -500 1100 -500 {lab=outp}
-N 1140 -470 1160 -470 {lab=strobe_n}
-C {lab_pin.sym} 1160 -470 2 0 {name=l18 lab=strobe_n}
+N 1140 -470 1160 -470 {lab=release}
+C {lab_pin.sym} 1160 -470 2 0 {name=l18 lab=release}
 N 1100 -470 1080 -470 {lab=vss}
 N 1080 -470 1080 -440 {lab=vss}
 N 1080 -440 1100 -440 {lab=vss}
@@ -713,3 +755,10 @@ spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 0 {name=l63 lab=cmp}
 C {lab_pin.sym} 2520 90 0 0 {name=l64 lab=vss}
 T {route to the logic} 2500 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2680 60 0 0 {name=cw_release
+C=2f
+model=cparasitic
+spiceprefix=X}
+C {lab_pin.sym} 2680 30 0 0 {name=l68 lab=release}
+C {lab_pin.sym} 2680 90 0 0 {name=l69 lab=vss}
+T {reset gates} 2660 120 0 0 0.2 0.2 {}

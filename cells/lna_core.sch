@@ -246,17 +246,17 @@ C {lab_pin.sym} 2240 -500 0 0 {name=l18 lab=vss}
 
 T {CROSS-COUPLING} 1660 -290 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -430 2 0 {name=CC1
-w=14.1u
-l=14.1u
+w=16.3u
+l=16.3u
 model=cap_cmim
 spiceprefix=X}
-T {300 fF: boost 2Cc/(Cc+Cpi) about 1.6} 1520 -470 0 0 0.2 0.2 {}
+T {400 fF: boost 2Cc/(Cc+Cpi) about 1.7} 1520 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -430 2 0 {name=CC2
-w=14.1u
-l=14.1u
+w=16.3u
+l=16.3u
 model=cap_cmim
 spiceprefix=X}
-T {300 fF: boost 2Cc/(Cc+Cpi) about 1.6} 1880 -470 0 0 0.2 0.2 {}
+T {400 fF: boost 2Cc/(Cc+Cpi) about 1.7} 1880 -470 0 0 0.2 0.2 {}
 N 1500 -460 2180 -560 {lab=base_n}
 N 2100 -460 1420 -560 {lab=base_p}
 
@@ -372,131 +372,186 @@ N 420 90 420 120 {lab=vss}
 N 200 120 300 120 {lab=vss}
 N 300 120 420 120 {lab=vss}
 
-T {REPLICA: 4 x npn13G2 Nx=2, a quarter of the pair, on vb} 3720 -1000 0 0 0.4 0.4 {}
-T {Each resistor is scaled by the current ratio: same density, base drop and emitter drop as the pair} 3720 -960 0 0 0.2 0.2 {}
+T {REPLICA: 8 x npn13G2 Nx=1, a quarter of the pair, on vb} 3720 -1240 0 0 0.4 0.4 {}
+T {Each resistor is scaled by the current ratio: same density, base drop and emitter drop as the pair} 3720 -1200 0 0 0.2 0.2 {}
 N 3720 -600 3820 -600 {lab=vb}
 C {lab_pin.sym} 3720 -600 0 0 {name=l21 lab=vb}
 N 3820 -600 3980 -600 {lab=vb}
 N 3980 -600 4140 -600 {lab=vb}
 N 4140 -600 4300 -600 {lab=vb}
-N 4300 -600 4400 -600 {lab=vb}
+N 4300 -600 4460 -600 {lab=vb}
+N 4460 -600 4620 -600 {lab=vb}
+N 4620 -600 4780 -600 {lab=vb}
+N 4780 -600 4940 -600 {lab=vb}
+N 4940 -600 5040 -600 {lab=vb}
 C {lab_wire.sym} 3780 -440 0 0 {name=l22 lab=base_r}
 N 3780 -440 3940 -440 {lab=base_r}
 N 3940 -440 4100 -440 {lab=base_r}
 N 4100 -440 4260 -440 {lab=base_r}
-N 4260 -440 4400 -440 {lab=base_r}
+N 4260 -440 4420 -440 {lab=base_r}
+N 4420 -440 4580 -440 {lab=base_r}
+N 4580 -440 4740 -440 {lab=base_r}
+N 4740 -440 4900 -440 {lab=base_r}
+N 4900 -440 5040 -440 {lab=base_r}
 C {lab_wire.sym} 3820 -400 0 0 {name=l23 lab=emitter_r_1}
 N 3820 -400 3980 -400 {lab=emitter_r_1}
-N 3980 -400 4060 -400 {lab=emitter_r_1}
-N 4060 -400 4140 -400 {lab=emitter_r_1}
+N 3980 -400 4140 -400 {lab=emitter_r_1}
 N 4140 -400 4300 -400 {lab=emitter_r_1}
+N 4300 -400 4380 -400 {lab=emitter_r_1}
+N 4380 -400 4460 -400 {lab=emitter_r_1}
+N 4460 -400 4620 -400 {lab=emitter_r_1}
+N 4620 -400 4780 -400 {lab=emitter_r_1}
+N 4780 -400 4940 -400 {lab=emitter_r_1}
+
 C {sg13g2_pr/npn13G2.sym} 3800 -500 0 0 {name=QR_1
-Nx=2
+Nx=1
 model=npn13G2
 spiceprefix=X}
-T {a quarter of the pair: same density} 3850 -620 3 0 0.2 0.2 {}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 3850 -620 3 0 0.2 0.2 {}
 N 3820 -600 3820 -530 {lab=vb}
 N 3820 -470 3820 -400 {lab=emitter_r_1}
 N 3780 -500 3780 -440 {lab=base_r}
 N 3820 -500 3840 -500 {lab=vss}
 C {lab_pin.sym} 3840 -500 2 0 {name=l24 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 3960 -500 0 0 {name=QR_2
-Nx=2
+Nx=1
 model=npn13G2
 spiceprefix=X}
-T {a quarter of the pair: same density} 4010 -620 3 0 0.2 0.2 {}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 4010 -620 3 0 0.2 0.2 {}
 N 3980 -600 3980 -530 {lab=vb}
 N 3980 -470 3980 -400 {lab=emitter_r_1}
 N 3940 -500 3940 -440 {lab=base_r}
 N 3980 -500 4000 -500 {lab=vss}
 C {lab_pin.sym} 4000 -500 2 0 {name=l25 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 4120 -500 0 0 {name=QR_3
-Nx=2
+Nx=1
 model=npn13G2
 spiceprefix=X}
-T {a quarter of the pair: same density} 4170 -620 3 0 0.2 0.2 {}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 4170 -620 3 0 0.2 0.2 {}
 N 4140 -600 4140 -530 {lab=vb}
 N 4140 -470 4140 -400 {lab=emitter_r_1}
 N 4100 -500 4100 -440 {lab=base_r}
 N 4140 -500 4160 -500 {lab=vss}
 C {lab_pin.sym} 4160 -500 2 0 {name=l26 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 4280 -500 0 0 {name=QR_4
-Nx=2
+Nx=1
 model=npn13G2
 spiceprefix=X}
-T {a quarter of the pair: same density} 4330 -620 3 0 0.2 0.2 {}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 4330 -620 3 0 0.2 0.2 {}
 N 4300 -600 4300 -530 {lab=vb}
 N 4300 -470 4300 -400 {lab=emitter_r_1}
 N 4260 -500 4260 -440 {lab=base_r}
 N 4300 -500 4320 -500 {lab=vss}
 C {lab_pin.sym} 4320 -500 2 0 {name=l27 lab=vss}
-C {sg13g2_pr/rppd.sym} 4400 -570 0 0 {name=RBR1
+C {sg13g2_pr/npn13G2.sym} 4440 -500 0 0 {name=QR_5
+Nx=1
+model=npn13G2
+spiceprefix=X}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 4490 -620 3 0 0.2 0.2 {}
+N 4460 -600 4460 -530 {lab=vb}
+N 4460 -470 4460 -400 {lab=emitter_r_1}
+N 4420 -500 4420 -440 {lab=base_r}
+N 4460 -500 4480 -500 {lab=vss}
+C {lab_pin.sym} 4480 -500 2 0 {name=l34 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4600 -500 0 0 {name=QR_6
+Nx=1
+model=npn13G2
+spiceprefix=X}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 4650 -620 3 0 0.2 0.2 {}
+N 4620 -600 4620 -530 {lab=vb}
+N 4620 -470 4620 -400 {lab=emitter_r_1}
+N 4580 -500 4580 -440 {lab=base_r}
+N 4620 -500 4640 -500 {lab=vss}
+C {lab_pin.sym} 4640 -500 2 0 {name=l35 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4760 -500 0 0 {name=QR_7
+Nx=1
+model=npn13G2
+spiceprefix=X}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 4810 -620 3 0 0.2 0.2 {}
+N 4780 -600 4780 -530 {lab=vb}
+N 4780 -470 4780 -400 {lab=emitter_r_1}
+N 4740 -500 4740 -440 {lab=base_r}
+N 4780 -500 4800 -500 {lab=vss}
+C {lab_pin.sym} 4800 -500 2 0 {name=l36 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4920 -500 0 0 {name=QR_8
+Nx=1
+model=npn13G2
+spiceprefix=X}
+T {8 single emitters, a quarter of the pair: same density, twice the instances to average the area draw} 4970 -620 3 0 0.2 0.2 {}
+N 4940 -600 4940 -530 {lab=vb}
+N 4940 -470 4940 -400 {lab=emitter_r_1}
+N 4900 -500 4900 -440 {lab=base_r}
+N 4940 -500 4960 -500 {lab=vss}
+C {lab_pin.sym} 4960 -500 2 0 {name=l37 lab=vss}
+
+C {sg13g2_pr/rppd.sym} 5040 -570 0 0 {name=RBR1
 w=0.5u
 l=3.6u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {2 R_b in series: same base drop} 4500 -580 0 0 0.2 0.2 {}
-N 4400 -540 4400 -520 {lab=base_r_mid}
-N 4400 -520 4400 -500 {lab=base_r_mid}
-C {lab_wire.sym} 4400 -520 0 0 {name=l28 lab=base_r_mid}
-C {sg13g2_pr/rppd.sym} 4400 -470 0 0 {name=RBR2
+T {2 R_b in series: same base drop} 5140 -580 0 0 0.2 0.2 {}
+N 5040 -540 5040 -520 {lab=base_r_mid}
+N 5040 -520 5040 -500 {lab=base_r_mid}
+C {lab_wire.sym} 5040 -520 0 0 {name=l28 lab=base_r_mid}
+C {sg13g2_pr/rppd.sym} 5040 -470 0 0 {name=RBR2
 w=0.5u
 l=3.6u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {2 R_b in series: same base drop} 4500 -480 0 0 0.2 0.2 {}
-N 4060 -400 4060 -380 {lab=emitter_r_1}
-C {sg13g2_pr/rppd.sym} 4060 -350 0 0 {name=RER1
+T {2 R_b in series: same base drop} 5140 -480 0 0 0.2 0.2 {}
+
+N 4380 -400 4380 -380 {lab=emitter_r_1}
+C {sg13g2_pr/rppd.sym} 4380 -350 0 0 {name=RER1
 w=10u
 l=1.27u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {4 R_ct in series: same emitter drop} 4180 -360 0 0 0.2 0.2 {}
-N 4060 -320 4060 -290 {lab=emitter_r_2}
-C {lab_wire.sym} 4060 -320 0 0 {name=l29 lab=emitter_r_2}
-C {sg13g2_pr/rppd.sym} 4060 -260 0 0 {name=RER2
+T {4 R_ct in series: same emitter drop} 4500 -360 0 0 0.2 0.2 {}
+N 4380 -320 4380 -290 {lab=emitter_r_2}
+C {lab_wire.sym} 4380 -320 0 0 {name=l29 lab=emitter_r_2}
+C {sg13g2_pr/rppd.sym} 4380 -260 0 0 {name=RER2
 w=10u
 l=1.27u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {4 R_ct in series: same emitter drop} 4180 -270 0 0 0.2 0.2 {}
-N 4060 -230 4060 -200 {lab=emitter_r_3}
-C {lab_wire.sym} 4060 -230 0 0 {name=l30 lab=emitter_r_3}
-C {sg13g2_pr/rppd.sym} 4060 -170 0 0 {name=RER3
+T {4 R_ct in series: same emitter drop} 4500 -270 0 0 0.2 0.2 {}
+N 4380 -230 4380 -200 {lab=emitter_r_3}
+C {lab_wire.sym} 4380 -230 0 0 {name=l30 lab=emitter_r_3}
+C {sg13g2_pr/rppd.sym} 4380 -170 0 0 {name=RER3
 w=10u
 l=1.27u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {4 R_ct in series: same emitter drop} 4180 -180 0 0 0.2 0.2 {}
-N 4060 -140 4060 -110 {lab=emitter_r_4}
-C {lab_wire.sym} 4060 -140 0 0 {name=l31 lab=emitter_r_4}
-C {sg13g2_pr/rppd.sym} 4060 -80 0 0 {name=RER4
+T {4 R_ct in series: same emitter drop} 4500 -180 0 0 0.2 0.2 {}
+N 4380 -140 4380 -110 {lab=emitter_r_4}
+C {lab_wire.sym} 4380 -140 0 0 {name=l31 lab=emitter_r_4}
+C {sg13g2_pr/rppd.sym} 4380 -80 0 0 {name=RER4
 w=10u
 l=1.27u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {4 R_ct in series: same emitter drop} 4180 -90 0 0 0.2 0.2 {}
-N 4060 -50 4060 -20 {lab=emitter_r_5}
-C {lab_wire.sym} 4060 -50 0 0 {name=l32 lab=emitter_r_5}
-C {sg13g2_pr/rsil.sym} 4060 10 0 0 {name=RHW
+T {4 R_ct in series: same emitter drop} 4500 -90 0 0 0.2 0.2 {}
+N 4380 -50 4380 -20 {lab=emitter_r_5}
+C {lab_wire.sym} 4380 -50 0 0 {name=l32 lab=emitter_r_5}
+C {sg13g2_pr/rsil.sym} 4380 10 0 0 {name=RHW
 w=10u
-l=2.15u
+l=2.02u
 b=0
 body=vss
 model=rsil
 spiceprefix=X}
-T {2.4 ohm: twice the balun half winding} 4180 0 0 0 0.2 0.2 {}
-N 4060 40 4060 70 {lab=vss}
-C {lab_pin.sym} 4060 70 0 0 {name=l33 lab=vss}
+T {2.26 ohm: twice the balun half winding} 4500 0 0 0 0.2 0.2 {}
+N 4380 40 4380 70 {lab=vss}
+C {lab_pin.sym} 4380 70 0 0 {name=l33 lab=vss}
