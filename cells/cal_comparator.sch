@@ -91,7 +91,8 @@ before the slow tail turns on} -210 -520 0 0 0.2 0.2 {}
 N 120 -500 140 -500 {lab=vdd_logic}
 N 140 -500 140 -530 {lab=vdd_logic}
 N 140 -530 120 -530 {lab=vdd_logic}
-C {lab_pin.sym} 140 -530 2 0 {name=l66 lab=vdd_logic}
+N 120 -530 120 -560 {lab=vdd_logic}
+C {lab_pin.sym} 120 -560 0 0 {name=l66 lab=vdd_logic}
 N 120 -470 120 -430 {lab=release}
 N 120 -430 120 -390 {lab=release}
 N 120 -430 200 -430 {lab=release}
@@ -257,7 +258,7 @@ N 980 -340 980 -310 {lab=vss}
 N 980 -310 960 -310 {lab=vss}
 N 960 -310 960 -160 {lab=vss}
 
-T {RESET SWITCHES} 240 -420 0 0 0.3 0.3 {}
+T {RESET SWITCHES} 250 -370 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=mrstxp
 w=0.5u
 l=0.13u
