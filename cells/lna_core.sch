@@ -375,59 +375,3 @@ spiceprefix=X}
 C {lab_pin.sym} 800.0 2410.0 0 0 {name=l117 lab=emitter_r_5}
 C {lab_pin.sym} 800.0 2470.0 0 0 {name=l118 lab=vss}
 T {2.4 ohm: twice the balun half winding} 840 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2440 0 0 {name=CWIP
-C=10f
-model=cparasitic
-spiceprefix=X}
-C {lab_pin.sym} 1200.0 2410.0 0 0 {name=l119 lab=rf_inp}
-C {lab_pin.sym} 1200.0 2470.0 0 0 {name=l120 lab=vss}
-T {emitter bus} 1240 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2700 0 0 {name=CWIN
-C=10f
-model=cparasitic
-spiceprefix=X}
-C {lab_pin.sym} 0.0 2670.0 0 0 {name=l121 lab=rf_inn}
-C {lab_pin.sym} 0.0 2730.0 0 0 {name=l122 lab=vss}
-T {emitter bus} 40 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 2700 0 0 {name=CWBP
-C=5f
-model=cparasitic
-spiceprefix=X}
-C {lab_pin.sym} 400.0 2670.0 0 0 {name=l123 lab=base_p}
-C {lab_pin.sym} 400.0 2730.0 0 0 {name=l124 lab=vss}
-T {base bus} 440 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2700 0 0 {name=CWBN
-C=5f
-model=cparasitic
-spiceprefix=X}
-C {lab_pin.sym} 800.0 2670.0 0 0 {name=l125 lab=base_n}
-C {lab_pin.sym} 800.0 2730.0 0 0 {name=l126 lab=vss}
-T {base bus} 840 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=CWOP
-C=8f
-model=cparasitic
-spiceprefix=X}
-C {lab_pin.sym} 1200.0 2670.0 0 0 {name=l127 lab=rf_outp}
-C {lab_pin.sym} 1200.0 2730.0 0 0 {name=l128 lab=vss}
-T {collector bus} 1240 2740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2960 0 0 {name=CWON
-C=8f
-model=cparasitic
-spiceprefix=X}
-C {lab_pin.sym} 0.0 2930.0 0 0 {name=l129 lab=rf_outn}
-C {lab_pin.sym} 0.0 2990.0 0 0 {name=l130 lab=vss}
-T {collector bus} 40 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 2960 0 0 {name=CWVB
-C=5f
-model=cparasitic
-spiceprefix=X}
-C {lab_pin.sym} 400.0 2930.0 0 0 {name=l131 lab=vb}
-C {lab_pin.sym} 400.0 2990.0 0 0 {name=l132 lab=vss}
-T {bias net} 440 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2960 0 0 {name=CWCT
-C=5f
-model=cparasitic
-spiceprefix=X}
-C {lab_pin.sym} 800.0 2930.0 0 0 {name=l133 lab=rf_ct}
-C {lab_pin.sym} 800.0 2990.0 0 0 {name=l134 lab=vss}
-T {centre tap strap} 840 3000 0 0 0.2 0.2 {}
