@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pipcal_lna.toml
 
-.PHONY: all schematics netlists rtl main review crossings test clean
+.PHONY: all schematics netlists rtl layout picture main review crossings test clean
 
-all: schematics netlists rtl benches/tone.spice
+all: schematics netlists rtl layout benches/tone.spice
 
 # SCHEMATICS
 schematics: $(CELLS:%=cells/%.sch)
@@ -32,6 +32,24 @@ rtl: build/rtl/cal_sar.vvp
 build/rtl/cal_sar.vvp: rtl/cal_sar.sv benches/cal_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# LAYOUT
+# Magic runs the placement script, which draws each kit device once through
+# KLayout's PCells into build/layout and writes the GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.tcl layout/pcell.py
+	mkdir -p build/layout build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	grep "Magic DRC count" build/layout/magic.log
+	test -s $@
+
+picture: doc/lna_core.png
+
+doc/lna_core.png: build/gds/lna_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # JOBS
 main: all

@@ -1,9 +1,9 @@
 # SIZES
 set pair_count 8                 ;# npn13G2 a side
 set pair_nx 2
-set replica_count 4
-set replica_nx 2
-set cc_side 14.1                 ;# cap_cmim sides, um
+set replica_count 8
+set replica_nx 1
+set cc_side 16.3                 ;# cap_cmim sides, um
 set cin_side 10.6
 set cvb_side 44.7
 set cload_side 36.5
@@ -14,7 +14,7 @@ set rbr_size {0.5 3.6}
 set rer_count 4                  ;# in series from emitter_r_1
 set rer_size {10 1.27}
 set rhw_count 1                  ;# rsil, after the RER chain
-set rhw_size {10 2.15}
+set rhw_size {10 2.02}
 set rl_size {40 0.5}
 set rdrop_size {10 1.46}
 set rct_size {10 1.27}
@@ -25,16 +25,16 @@ set rct_size {10 1.27}
 set row_y 2.88                   ;# emitter line; the rows share their substrate rings
 set base_p_track {1.0 1.4}
 set base_r_track {-0.2 0.2}
-set inn_track {1.03 2.53}        ;# Metal3 emitter buses, Metal4 bridges
-set inp_track {3.23 4.43}
-set outp_track {4.7 5.9}         ;# Metal2 collector buses
-set vb_track {6.6 7.2}           ;# over the replica only
-set outn_track {7.9 9.1}
-set rl_y 9.25                    ;# body of the load resistor on the outer collector bus
-set vb_line {10.6 11.4}          ;# Metal4 round the core, clear of the collector buses
-set chain_y 12.6                 ;# replica emitter chain
-set pad_y {15.8 17.46}           ;# Metal5 pads of the top-plate taps under the decoupling row
-set mim_y 18.1                   ;# lower edge of the decoupling plates
+set inn_track {0.98 1.98}        ;# Metal3 emitter buses, Metal4 bridges
+set inp_track {3.78 4.78}
+set outp_track {5.0 6.2}         ;# Metal2 collector buses
+set vb_track {6.9 7.5}           ;# over the replica only
+set outn_track {8.2 9.4}
+set rl_y 9.55                    ;# body of the load resistor on the outer collector bus
+set vb_line {10.9 11.7}          ;# Metal4 round the core, clear of the collector buses
+set chain_y 12.9                 ;# replica emitter chain
+set pad_y {16.1 17.76}           ;# Metal5 pads of the top-plate taps under the decoupling row
+set mim_y 18.4                   ;# lower edge of the decoupling plates
 
 set root [pwd]
 file mkdir build/layout build/gds
@@ -263,10 +263,17 @@ proc draw_half {} {
         rect m1 [expr {$x + $left}] $bottom [expr {$x + $right}] [expr {$row_y - 1.02}]
         cut via1 [expr {$x + $left + 0.05}] [expr {$bottom + 0.05}] [expr {$x + $right - 0.05}] [expr {$top - 0.05}]
 
-        # Emitter: A on the upper bus, B on the lower one, the replica down to the middle
+        # Emitter: A up to the upper bus, B down to the lower one, the replica to the middle.
+        # The buses stay clear of the other side's plates to keep rf_inp and rf_inn apart.
         switch $kind {
-            A {cut via2 [expr {$x - $plate + 0.05}] [expr {[lindex $inp_track 0] + 0.05}] [expr {$x + $plate - 0.05}] [expr {$row_y + 0.72}]}
-            B {cut via2 [expr {$x - $plate + 0.05}] [expr {$row_y - 0.735}] [expr {$x + $plate - 0.05}] [expr {[lindex $inn_track 1] - 0.05}]}
+            A {
+                rect m3 [expr {$x - $plate}] [expr {$row_y + 0.35}] [expr {$x + $plate}] [lindex $inp_track 0]
+                cut via2 [expr {$x - $plate + 0.05}] [expr {$row_y + 0.4}] [expr {$x + $plate - 0.05}] [expr {$row_y + 0.72}]
+            }
+            B {
+                rect m3 [expr {$x - $plate}] [lindex $inn_track 1] [expr {$x + $plate}] [expr {$row_y - 0.35}]
+                cut via2 [expr {$x - $plate + 0.05}] [expr {$row_y - 0.735}] [expr {$x + $plate - 0.05}] [expr {$row_y - 0.4}]
+            }
             R {
                 rect m3 [expr {$x - $plate}] -0.5 [expr {$x + $plate}] [expr {$row_y + 0.77}]
                 cut via2 [expr {$x - $plate + 0.05}] [expr {$row_y - 0.735}] [expr {$x + $plate - 0.05}] [expr {$row_y + 0.72}]
@@ -291,7 +298,7 @@ proc draw_half {} {
     # Collector buses, and vb over the replica up to its line round the core
     rect m2 [lindex $outp_x 0] {*}[lindex [list $outp_track] 0 0] $edge [lindex $outp_track 1]
     rect m2 -$edge [lindex $outn_track 0] [expr {-[lindex $outp_x 0]}] [lindex $outn_track 1]
-    set riser [list [expr {-$r_edge + 0.9}] [expr {-$r_edge + 4.6}]]
+    set riser [list [expr {-$r_edge + 0.9}] [expr {-$r_edge + 0.9 + 2 * [npn $::replica_nx plate]}]]
     rect m2 [lindex $riser 0] [lindex $vb_track 0] $r_edge [lindex $vb_track 1]
     rect m3 [lindex $riser 0] [lindex $vb_track 0] [lindex $riser 1] [lindex $vb_line 1]
     cut via2 [expr {[lindex $riser 0] + 0.05}] [expr {[lindex $vb_track 0] + 0.05}] [expr {[lindex $riser 1] - 0.05}] [expr {[lindex $vb_track 1] - 0.05}]

@@ -1,0 +1,20 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+if len(sys.argv) != 3:
+    sys.exit("usage: picture.py IN.gds OUT.png")
+source, target = sys.argv[1:]
+
+# Kit colours, every level of the hierarchy, a fixed size
+properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+view = lay.LayoutView()
+view.load_layout(source, True)
+view.load_layer_props(properties)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(target, 1200, 750)
