@@ -398,7 +398,6 @@ set turned 0
 
 # REPLICA EMITTER
 # The replica plates join in the middle on Metal3 and leave upwards.
-set inner [expr {-[lindex $slot_x $first_r] - [npn $replica_nx plate]}]
 set r_x [lindex $slot_x [expr {$slots - 1 - $first_r}]]
 set plate [npn $replica_nx plate]
 rect m3 [expr {-$r_x - $plate}] -0.5 [expr {$r_x + $plate}] 0.5
