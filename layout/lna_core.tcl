@@ -27,10 +27,11 @@ set base_p_track {1.0 1.4}
 set base_r_track {-0.2 0.2}
 set inn_track {0.98 1.98}        ;# Metal3 emitter buses, Metal4 bridges
 set inp_track {3.78 4.78}
-set outp_track {5.0 6.2}         ;# Metal2 collector buses
-set vb_track {6.9 7.5}           ;# over the replica only
-set outn_track {8.2 9.4}
-set rl_y 9.55                    ;# body of the load resistor on the outer collector bus
+set outp_track {5.0 5.6}         ;# Metal2 collector buses, narrow to keep the tank's capacitance down
+set vb_track {6.6 7.2}           ;# over the replica only
+set outn_track {8.2 8.8}
+set rl_y 9.0                     ;# body of the load resistor on the outer collector bus
+set stub 0.6                     ;# half width of the collector straps
 set vb_line {10.9 11.7}          ;# Metal4 round the core, clear of the collector buses
 set chain_y 12.9                 ;# replica emitter chain
 set pad_y {16.1 17.76}           ;# Metal5 pads of the top-plate taps under the decoupling row
@@ -209,7 +210,7 @@ set bridge_edge [expr {$r_edge + 3.0}]
 # vb strap, base resistor, replica base resistors and the coupling capacitor.
 set tie_x [list [expr {-$edge - 1.25}] [expr {-$edge - 0.25}]]
 set inp_x [list [expr {-$edge - 3.5}] [expr {-$edge - 1.5}]]
-set outp_x [list [expr {-$edge - 6.0}] [expr {-$edge - 4.0}]]
+set outp_x [list [expr {-$edge - 5.0}] [expr {-$edge - 4.0}]]
 set vb_x [list [expr {-$edge - 8.0}] [expr {-$edge - 6.5}]]
 set rb_x [expr {-$edge - 10.0}]
 set rbr_x [expr {-$edge - 11.75 - 1.5 * ($rbr_count - 1)}]       ;# leftmost of the replica base chain
@@ -252,8 +253,9 @@ proc draw_half {} {
         # Collector to its bus
         set track [dict get [list A $outp_track B $outn_track R $vb_track] $kind]
         lassign $track bottom top
-        rect m1 [expr {$x - $plate}] [expr {$row_y + 1.02}] [expr {$x + $plate}] $top
-        cut via1 [expr {$x - $plate + 0.05}] [expr {$bottom + 0.05}] [expr {$x + $plate - 0.05}] [expr {$top - 0.05}]
+        set half [expr {min($plate, $::stub)}]
+        rect m1 [expr {$x - $half}] [expr {$row_y + 1.02}] [expr {$x + $half}] $top
+        cut via1 [expr {$x - $half + 0.05}] [expr {$bottom + 0.05}] [expr {$x + $half - 0.05}] [expr {$top - 0.05}]
 
         # Base to its bus, right of the middle so that the turned row's stubs pass
         set track [dict get [list A $base_p_track B [list [expr {-[lindex $base_p_track 1]}] [expr {-[lindex $base_p_track 0]}]] R $base_r_track] $kind]
