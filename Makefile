@@ -4,9 +4,9 @@ NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pipcal_lna.toml
 
-.PHONY: all netlists rtl main review crossings test match clean
+.PHONY: all netlists rtl layout picture main review crossings test match clean
 
-all: netlists rtl benches/tone.spice
+all: netlists rtl layout benches/tone.spice
 
 # NETLISTS
 # The xschem schematics in cells/ are the sources; only their netlists are built.
@@ -29,12 +29,31 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv benches/cal_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# LAYOUT
+# Magic runs the placement script, which draws each kit device once through
+# KLayout's PCells into build/layout and writes the GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.tcl layout/pcell.py
+	mkdir -p build/layout build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	grep "Magic DRC count" build/layout/magic.log
+	test -s $@
+
+picture: doc/lna_core.png
+
+doc/lna_core.png: build/gds/lna_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # MATCH
 # netgen LVS of each leaf as the retired grid placer made it against the drawn schematic.
 # The old netlists are built in build/match/old from cells/ and tools/ of the newest revision
 # that still has tools/xschem_place.tcl (MATCH_REV=... names another). The drawn lna_core has
-# no wire loads, because they will come from extraction of its layout, so the old lna_core is
-# compared with its cap_cpara (cparasitic) instances left out. The kit's netgen setup ignores
+# no wire loads, because they come from extraction of its layout, so the old lna_core is
+# compared with its cap_cpara (cparasitic) instances left out (the newest list has none left;
+# older ones have eight). The kit's netgen setup ignores
 # cparasitic, so the device lines of each pair are compared as text as well: that covers the
 # wire loads of the other four leaves, the net names and the junction areas.
 MATCH := build/match
