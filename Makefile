@@ -73,9 +73,13 @@ crossings: all
 		--at temp=-40 --at vdd=1.35 --at vdd_logic=1.08 \
 		--out build/signoff/crossings_mismatch 2>&1 | tee build/crossings_mismatch.log
 
+# Every configuration runs whole, and the target fails after the last one if any
+# ended in FAIL or ERROR.
+CONFIGS := signoff/lna_core.toml signoff/pipcal_lna.toml
+
 test: all
 	tclsh tests/all.tcl
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
