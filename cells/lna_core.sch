@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lna_core: cross-coupled common-base pair, shunt-peaked load, replica for the bias} 100 -1260 0 0 0.5 0.5 {}
-T {Drawn without wire loads: the core is being drawn in layout, and its wire loads come from extraction.} 100 -1180 0 0 0.3 0.3 {}
+T {No wire loads: the core is drawn, and its wiring comes from extraction.} 100 -1180 0 0 0.3 0.3 {}
 C {iopin.sym} 1700 -1030 3 0 {name=p1 lab=vdda}
 C {iopin.sym} 200 120 2 0 {name=p2 lab=vss}
 C {ipin.sym} 1320 -720 0 0 {name=p3 lab=vb}
