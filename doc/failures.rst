@@ -68,3 +68,18 @@ pd pulse between clock edges
 
 Collector buses of the first placement
    The first placement of the core put 52 fF of wiring on each collector (23 fF of it to vss and 6 fF to ``vb``), 60 fF on each emitter (24 fF of it to the other emitter) and 31 fF on each base. With these loads added to the schematic the gain at ss_hot fell from 13.6 to 7.1 dB and NF rose to 5.19 dB, because the extra collector capacitance detunes the shunt-peaked load, and a smaller coil to retune it lowers the load's parallel resistance (Q times omega L) in proportion. With a third of that collector capacitance the gain at ss_hot is 11.9 dB and NF 4.87 dB, with C_in brought from 170 to 145 fF to absorb the emitter-to-emitter coupling. The collector buses must therefore run on the top metals, short and away from ``vb``.
+
+MIM top plates open in LVS
+   TopVia1 was painted 0.42 um wide on the MIM top plates, and Magic's output rule keeps a 0.1 um border, so no via was written and the plates were open. The vias are now painted 0.64 um wide.
+
+TopMetal1 tab under its minimum width
+   Rounding to the grid left a 1.635 um TopMetal1 tab, which the kit's deck flagged (TM1.a). The tabs are 1.66 um.
+
+vb split in two
+   The strap that joins the upper and lower vb lines had a via at one end only, so LVS saw two vb nets. It has vias at both ends.
+
+Emitter buses coupled by 56 fF
+   The first emitter buses ran 0.21 um apart over the whole row, which put 56 fF between ``rf_inp`` and ``rf_inn``. Moving the buses apart and feeding each device through its own finger brought it to 15 fF.
+
+vb bus between the collector buses
+   A vb bus between the two collector buses coupled 42 fF to each output. vb now runs as a Metal4 ring outside the rows, and narrower collector buses and stubs brought each output from 83 fF to 42 fF of wiring. Gain at tt on the extracted core went from 8.9 to 10.7 dB.
