@@ -19,23 +19,20 @@ set rl_size {40 0.5}
 set rdrop_size {10 1.46}
 set rct_size {10 1.27}
 
-# TRACKS
-# y of the upper half, from the middle of the base channel. The lower half is
+# PLACEMENT
+# Upper half, y from the middle of the collector channel. The lower half is
 # the upper one turned about the origin.
-set row_y 2.88                   ;# emitter line; the rows share their substrate rings
-set base_p_track {1.0 1.4}
-set base_r_track {-0.2 0.2}
-set inn_track {0.98 1.98}        ;# Metal3 emitter buses, Metal4 bridges
-set inp_track {3.78 4.78}
-set outp_track {5.0 5.6}         ;# Metal2 collector buses, narrow to keep the tank's capacitance down
-set vb_track {6.6 7.2}           ;# over the replica only
-set outn_track {8.2 8.8}
-set rl_y 9.0                     ;# body of the load resistor on the outer collector bus
-set stub 0.6                     ;# half width of the collector straps
-set vb_line {10.9 11.7}          ;# Metal4 round the core, clear of the collector buses
-set chain_y 12.9                 ;# replica emitter chain
-set pad_y {16.1 17.76}           ;# Metal5 pads of the top-plate taps under the decoupling row
-set mim_y 18.4                   ;# lower edge of the decoupling plates
+set pair_row {A B B A B A A B}   ;# Q1 and Q2 of the upper row; the lower row reads the same
+set rl_y 1.45                    ;# body of the upper load resistor, its rf_outp head towards the row
+set row_y 7.34                   ;# emitter line; collectors face the channel
+set near_track {0.95 1.75}       ;# Metal3 rf_inp bus, from the emitter line
+set far_track {2.75 3.55}        ;# Metal4 rf_inn bus
+set base_n_track {4.1 4.5}       ;# Metal2 base buses
+set base_p_track {5.1 5.5}
+set base_r_track {6.5 6.9}
+set pad {3.3 2.5}                ;# collector via pads, below the emitter line
+set vb_line {23.0 23.8}          ;# Metal5 above the input capacitor
+set chain_y 25.3                 ;# replica emitter chain
 
 set root [pwd]
 file mkdir build/layout build/gds
@@ -175,18 +172,18 @@ proc npn {nx key} {
     ] $key]
 }
 
-# COMMON-CENTROID ROWS
-# The upper row reads D A B A B R R B A B A D for eight a side. Turned about the
-# origin it gives the lower row D B A B A R R A B A B D, so each side has its
-# centroid at the origin. Neighbours share their substrate rings.
-if {$pair_count % 2 || $replica_count % 2} {
-    error "lna_core.tcl: the pair and the replica need even counts"
+# ROWS
+# Each row reads D R R A B B A B A A B R R D. Turned about the origin, the
+# upper row gives a lower row with Q1 and Q2 in the same columns, so every
+# column carries one collector net and both sides have their centroid at the
+# origin. The replica sits at the row ends, two columns a side.
+set sum(A) 0.0
+set sum(B) 0.0
+if {[llength $pair_row] != $pair_count || $replica_count % 4} {
+    error "lna_core.tcl: the rows are drawn for $pair_count pair devices and a replica in fours"
 }
-set half_row {}
-for {set index 0} {$index < $pair_count / 2} {incr index} {
-    lappend half_row [expr {$index % 2 ? "B" : "A"}]
-}
-set row [list D {*}$half_row {*}[lrepeat [expr {$replica_count / 2}] R] {*}[lreverse $half_row] D]
+set replica_half [lrepeat [expr {$replica_count / 4}] R]
+set row [list D {*}$replica_half {*}$pair_row {*}$replica_half D]
 set slots [llength $row]
 foreach kind $row {
     lappend row_nx [expr {$kind eq "R" ? $replica_nx : $pair_nx}]
@@ -200,42 +197,69 @@ for {set index 0} {$index < $slots} {incr index} {
 }
 set shift [expr {$x / 2}]
 set slot_x [lmap x $slot_x {expr {$x - $shift}}]
+foreach kind $row x $slot_x {
+    if {$kind in {A B}} {
+        set sum($kind) [expr {$sum($kind) + $x}]
+        lappend columns($kind) $x
+    }
+}
+if {abs($sum(A)) > 0.01 || abs($sum(B)) > 0.01} {
+    error "lna_core.tcl: the pair row has its centroid off the origin"
+}
 set edge [expr {[lindex $slot_x end] + [npn $pair_nx ring]}]     ;# outer edge of the end rings
-set first_r [lsearch $row R]
-set r_edge [expr {-[lindex $slot_x $first_r] + [npn $replica_nx plate] + 0.9}]
-set bridge_edge [expr {$r_edge + 3.0}]
+set exit_x [expr {-[lindex $slot_x [llength $replica_half]]}]   ;# inner replica column, where emitter_r leaves
+set far_x [expr {-[lindex $slot_x 1]}]
+
+# Load resistor centred on the Q1 columns
+set q1_left [expr {[tcl::mathfunc::min {*}$columns(A)] - 0.5}]
+set q1_right [expr {[tcl::mathfunc::max {*}$columns(A)] + 0.5}]
+set rl_x [expr {($q1_left + $q1_right - [lindex $rl_size 0]) / 2}]
 
 # END COLUMNS
-# From the end rings outwards: substrate tie, emitter strap, collector strap,
-# vb strap, base resistor, replica base resistors and the coupling capacitor.
-set tie_x [list [expr {-$edge - 1.25}] [expr {-$edge - 0.25}]]
+# From the end rings outwards: substrate tie, emitter strap, base strap,
+# replica base strap, vb strap, base resistor and the coupling capacitor.
+set tie_x [list [expr {-$edge - 1.23}] [expr {-$edge - 0.23}]]
 set inp_x [list [expr {-$edge - 3.5}] [expr {-$edge - 1.5}]]
-set outp_x [list [expr {-$edge - 5.0}] [expr {-$edge - 4.0}]]
-set vb_x [list [expr {-$edge - 8.0}] [expr {-$edge - 6.5}]]
-set rb_x [expr {-$edge - 10.0}]
-set rbr_x [expr {-$edge - 11.75 - 1.5 * ($rbr_count - 1)}]       ;# leftmost of the replica base chain
-set cc_right [expr {$rbr_x - 1.5}]                                ;# right edge of its Metal5 plate
+set bn_x [list [expr {-$edge - 4.7}] [expr {-$edge - 4.1}]]
+set br_x [list [expr {-$edge - 5.9}] [expr {-$edge - 5.3}]]
+set vb_x [list [expr {-$edge - 7.9}] [expr {-$edge - 6.5}]]
+set rb_x [expr {-$edge - 9.5}]
+set cc_right [expr {$rb_x - 3.0}]                                 ;# right edge of its Metal5 plate
 set cc_plate [expr {$cc_side + 1.2}]
 set ring_inner [expr {$cc_right - $cc_plate - 1.0}]
-set rb_y [expr {[lindex $base_p_track 0] + 0.58}]
+set rb_y [expr {$row_y + [lindex $base_n_track 0] + 0.58}]
+set rb_top [expr {$rb_y + [lindex $rb_size 1] + 0.43}]
+
+proc track {name} {
+    lassign [set ::$name] bottom top
+    return [list [expr {$::row_y + $bottom}] [expr {$::row_y + $top}]]
+}
 
 load lna_core -silent
 select top cell
 
 # HALF OF THE CORE
 proc draw_half {} {
-    global row slots slot_x row_nx row_y cell edge r_edge bridge_edge
-    global base_p_track base_r_track inn_track inp_track outp_track vb_track outn_track
-    global tie_x inp_x outp_x vb_x rb_x rb_y rb_size rl_y rl_size cc_side cc_right cc_plate vb_line
+    global row slots slot_x row_nx row_y cell edge rl_x rl_y rl_size pad columns
+    global tie_x inp_x bn_x br_x vb_x rb_x rb_y rb_size cc_side cc_right cc_plate exit_x far_x
 
-    # Devices
+    lassign [track near_track] near0 near1
+    lassign [track far_track] far0 far1
+    lassign [track base_n_track] bn0 bn1
+    lassign [track base_p_track] bp0 bp1
+    lassign [track base_r_track] br0 br1
+    set pad0 [expr {$row_y - [lindex $pad 0]}]
+    set pad1 [expr {$row_y - [lindex $pad 1]}]
+    set head [list [expr {$rl_y + 0.63}] [expr {$rl_y + 0.93}]]
+
+    # Devices, collectors down
     for {set index 0} {$index < $slots} {incr index} {
         set kind [lindex $row $index]
         set nx [lindex $row_nx $index]
         set x [lindex $slot_x $index]
         set name [twin [dict get {A Q1_ B Q2_ R QR_ D QD_} $kind]]
         set device [expr {$kind eq "R" ? $cell(replica) : $cell(pair)}]
-        place $device $name[incr ::count($name)] [expr {$x - [npn $nx origin]}] $row_y
+        place $device $name[incr ::count($name)] [expr {$x + [npn $nx origin]}] $row_y 180
         set plate [npn $nx plate]
         set strip [npn $nx strip]
 
@@ -244,132 +268,127 @@ proc draw_half {} {
             set side [expr {$index ? 1 : -1}]
             set inner [expr {$x + $side * ([npn $nx finger] + 0.2)}]
             set outer [expr {$x + $side * ($strip + 0.45)}]
-            rect m1 $inner [expr {$row_y - 1.26}] $outer [expr {$row_y + 1.25}]
+            rect m1 $inner [expr {$row_y - 1.46}] $outer [expr {$row_y + 1.26}]
             cut via1 [expr {$x + $side * ($plate - 0.05)}] [expr {$row_y - 0.6}] [expr {$inner + $side * 0.05}] [expr {$row_y + 0.6}]
             rect m1 $outer [expr {$row_y - 0.3}] [expr {$side * ($edge + 0.75)}] [expr {$row_y + 0.3}]
             continue
         }
 
-        # Collector to its bus
-        set track [dict get [list A $outp_track B $outn_track R $vb_track] $kind]
-        lassign $track bottom top
-        set half [expr {min($plate, $::stub)}]
-        rect m1 [expr {$x - $half}] [expr {$row_y + 1.02}] [expr {$x + $half}] $top
-        cut via1 [expr {$x - $half + 0.05}] [expr {$bottom + 0.05}] [expr {$x + $half - 0.05}] [expr {$top - 0.05}]
-
-        # Base to its bus, right of the middle so that the turned row's stubs pass
-        set track [dict get [list A $base_p_track B [list [expr {-[lindex $base_p_track 1]}] [expr {-[lindex $base_p_track 0]}]] R $base_r_track] $kind]
+        # Base up to its bus, right of the middle
+        set track [track [dict get {A base_p_track B base_n_track R base_r_track} $kind]]
         lassign $track bottom top
         set right [expr {$strip - 0.2}]
         set left [expr {max(0.2, $right - 0.8)}]
-        rect m1 [expr {$x + $left}] $bottom [expr {$x + $right}] [expr {$row_y - 1.02}]
+        rect m1 [expr {$x + $left}] [expr {$row_y + 1.02}] [expr {$x + $right}] $top
         cut via1 [expr {$x + $left + 0.05}] [expr {$bottom + 0.05}] [expr {$x + $right - 0.05}] [expr {$top - 0.05}]
 
-        # Emitter: A up to the upper bus, B down to the lower one, the replica to the middle.
-        # The buses stay clear of the other side's plates to keep rf_inp and rf_inn apart.
-        switch $kind {
-            A {
-                rect m3 [expr {$x - $plate}] [expr {$row_y + 0.35}] [expr {$x + $plate}] [lindex $inp_track 0]
-                cut via2 [expr {$x - $plate + 0.05}] [expr {$row_y + 0.4}] [expr {$x + $plate - 0.05}] [expr {$row_y + 0.72}]
-            }
-            B {
-                rect m3 [expr {$x - $plate}] [lindex $inn_track 1] [expr {$x + $plate}] [expr {$row_y - 0.35}]
-                cut via2 [expr {$x - $plate + 0.05}] [expr {$row_y - 0.735}] [expr {$x + $plate - 0.05}] [expr {$row_y - 0.4}]
-            }
-            R {
-                rect m3 [expr {$x - $plate}] -0.5 [expr {$x + $plate}] [expr {$row_y + 0.77}]
-                cut via2 [expr {$x - $plate + 0.05}] [expr {$row_y - 0.735}] [expr {$x + $plate - 0.05}] [expr {$row_y + 0.72}]
-            }
+        # Emitter plate up to Metal3
+        cut via2 [expr {$x - $plate + 0.05}] [expr {$row_y - 0.6}] [expr {$x + $plate - 0.05}] [expr {$row_y + 0.6}]
+
+        if {$kind eq "R"} {
+            # Replica: emitter pad, and the collector straight down to the middle
+            rect m3 [expr {$x - $plate}] [expr {$row_y - 0.7}] [expr {$x + $plate}] [expr {$row_y + 0.7}]
+            rect m1 [expr {$x - 0.5}] -0.5 [expr {$x + 0.5}] [expr {$row_y - 1.03}]
+            continue
+        }
+
+        # Emitter: A on the near bus, B through Metal4 to the far bus
+        if {$kind eq "A"} {
+            rect m3 [expr {$x - $plate}] [expr {$row_y - 0.7}] [expr {$x + $plate}] $near1
+        } else {
+            rect m3 [expr {$x - $plate}] [expr {$row_y - 0.7}] [expr {$x + $plate}] [expr {$row_y + 0.7}]
+            rect m4 [expr {$x - $plate}] [expr {$row_y - 0.7}] [expr {$x + $plate}] $far1
+            cut via3 [expr {$x - $plate + 0.06}] [expr {$row_y - 0.6}] [expr {$x + $plate - 0.06}] [expr {$row_y + 0.6}]
+        }
+
+        # Collector: a pad below the bar for the other row's column
+        rect m1 [expr {$x - 0.5}] $pad0 [expr {$x + 0.5}] [expr {$row_y - 1.03}]
+        stack 1 3 [expr {$x - 0.5}] $pad0 [expr {$x + 0.5}] $pad1
+        if {$kind eq "A"} {
+            # Q1 down to the rf_outp head of the load resistor
+            rect m1 [expr {$x - 0.5}] [lindex $head 0] [expr {$x + 0.5}] $pad0
+        } else {
+            # Q2 across the channel to the lower row's pad of the same column
+            set middle [expr {($pad0 + $pad1) / 2}]
+            rect m3 [expr {$x - 0.3}] [expr {-$middle}] [expr {$x + 0.3}] $middle
         }
     }
 
-    # Emitter buses, bridged over the replica on Metal4
-    set outer [expr {-$edge - 3.5}]
-    rect m3 $outer {*}[lindex [list $inp_track] 0 0] -$r_edge [lindex $inp_track 1]
-    rect m3 $r_edge [lindex $inp_track 0] [expr {$edge - 0.5}] [lindex $inp_track 1]
-    rect m3 [expr {-$edge + 0.5}] [lindex $inn_track 0] -$r_edge [lindex $inn_track 1]
-    rect m3 $r_edge [lindex $inn_track 0] [expr {-$outer}] [lindex $inn_track 1]
-    foreach track [list $inp_track $inn_track] {
-        lassign $track bottom top
-        rect m4 -$bridge_edge $bottom $bridge_edge $top
-        foreach side {-1 1} {
-            cut via3 [expr {$side * ($bridge_edge - 0.05)}] [expr {$bottom + 0.05}] [expr {$side * ($r_edge + 0.05)}] [expr {$top - 0.05}]
-        }
+    # Load resistor, rf_outp head towards the row and widened to the outer Q1 columns
+    place $cell(rl) [twin RL1] $rl_x $rl_y
+    rect m1 [expr {[tcl::mathfunc::min {*}$columns(A)] - 0.5}] {*}[lindex [list $head] 0 0] \
+        [expr {[tcl::mathfunc::max {*}$columns(A)] + 0.5}] [lindex $head 1]
+
+    # Replica groups: emitters on Metal3, down to the middle at the exit column, collectors joined
+    set plate [npn $::replica_nx plate]
+    foreach side {-1 1} {
+        set exit [expr {$side * $exit_x}]
+        set far [expr {$side * $far_x}]
+        rect m3 [expr {min($far, $exit) - $plate}] [expr {$row_y - 0.7}] [expr {max($far, $exit) + $plate}] [expr {$row_y + 0.7}]
+        rect m3 [expr {$exit - 0.4}] -0.4 [expr {$exit + 0.4}] [expr {$row_y - 0.7}]
+        stack 3 5 [expr {$exit - 0.4}] -0.4 [expr {$exit + 0.4}] 0.4
+        rect m1 [expr {min($far, $exit) - 0.5}] -0.5 [expr {max($far, $exit) + 0.5}] 0.5
     }
+    rect m5 [expr {-$exit_x}] -0.15 $exit_x 0.15
+    set left [expr {-$far_x - 0.5}]
+    rect m2 [lindex $vb_x 0] -0.4 [expr {$left + 1.0}] 0.4
+    cut via1 [expr {$left + 0.05}] -0.35 [expr {$left + 0.95}] 0.35
+    cut via2 [expr {[lindex $vb_x 0] + 0.05}] -0.35 [expr {[lindex $vb_x 1] - 0.05}] 0.35
 
-    # Collector buses, and vb over the replica up to its line round the core
-    rect m2 [lindex $outp_x 0] {*}[lindex [list $outp_track] 0 0] $edge [lindex $outp_track 1]
-    rect m2 -$edge [lindex $outn_track 0] [expr {-[lindex $outp_x 0]}] [lindex $outn_track 1]
-    set riser [list [expr {-$r_edge + 0.9}] [expr {-$r_edge + 0.9 + 2 * [npn $::replica_nx plate]}]]
-    rect m2 [lindex $riser 0] [lindex $vb_track 0] $r_edge [lindex $vb_track 1]
-    rect m3 [lindex $riser 0] [lindex $vb_track 0] [lindex $riser 1] [lindex $vb_line 1]
-    cut via2 [expr {[lindex $riser 0] + 0.05}] [expr {[lindex $vb_track 0] + 0.05}] [expr {[lindex $riser 1] - 0.05}] [expr {[lindex $vb_track 1] - 0.05}]
-    cut via3 [expr {[lindex $riser 0] + 0.05}] [expr {[lindex $vb_line 0] + 0.05}] [expr {[lindex $riser 1] - 0.05}] [expr {[lindex $vb_line 1] - 0.05}]
-    rect m4 [lindex $vb_x 0] [lindex $vb_line 0] [expr {-[lindex $vb_x 0]}] [lindex $vb_line 1]
+    # Emitter buses: rf_inp to the left strap, rf_inn to the right one
+    rect m3 [lindex $inp_x 0] $near0 [expr {[tcl::mathfunc::max {*}$columns(A)] + [npn $::pair_nx plate]}] $near1
+    rect m4 [expr {[tcl::mathfunc::min {*}$columns(B)] - [npn $::pair_nx plate]}] $far0 [expr {-[lindex $inp_x 0]}] $far1
+    lassign $inp_x left right
+    rect m4 $left [expr {-$far1}] $right $near1
+    cut via3 [expr {$left + 0.06}] [expr {$near0 + 0.06}] [expr {$right - 0.06}] [expr {$near1 - 0.06}]
 
-    # Base bus from the base resistor to the far coupling capacitor
-    set stack_x [list [expr {-$cc_right + 1.0}] [expr {-$cc_right + 3.0}]]
-    rect m2 [expr {$rb_x - 0.1}] [lindex $base_p_track 0] [lindex $stack_x 1] [lindex $base_p_track 1]
+    # Base buses: base_n to the left, base_p to the right, base_r across
+    set stack_x [list [expr {$cc_right - 3.0}] [expr {$cc_right - 1.0}]]
+    set last_b [expr {[tcl::mathfunc::max {*}$columns(B)] + [npn $::pair_nx strip] - 0.2}]
+    set first_a [expr {[tcl::mathfunc::min {*}$columns(A)] + [npn $::pair_nx strip] - 1.0}]
+    rect m2 [lindex $stack_x 0] $bn0 $last_b $bn1
+    rect m2 $first_a $bp0 [expr {-[lindex $bn_x 0]}] $bp1
+    rect m2 [lindex $br_x 0] $br0 [expr {-[lindex $br_x 0]}] $br1
+    lassign $bn_x left right
+    rect m3 $left [expr {-$bp1}] $right $bn1
+    cut via2 [expr {$left + 0.05}] [expr {$bn0 + 0.05}] [expr {$right - 0.05}] [expr {$bn1 - 0.05}]
+    cut via2 [expr {$left + 0.05}] [expr {-$bp1 + 0.05}] [expr {$right - 0.05}] [expr {-$bp0 - 0.05}]
+    lassign $br_x left right
+    rect m3 $left [expr {-$br1}] $right $br1
+    cut via2 [expr {$left + 0.05}] [expr {$br0 + 0.05}] [expr {$right - 0.05}] [expr {$br1 - 0.05}]
+    cut via2 [expr {$left + 0.05}] [expr {-$br1 + 0.05}] [expr {$right - 0.05}] [expr {-$br0 - 0.05}]
 
-    # Substrate tie for the dummies
+    # Substrate tie for the dummies, as long as the row's implant
     lassign $tie_x left right
-    set length [expr {2 * ($row_y + 3.58)}]
-    place $cell(tie) TIE_END_$::turned $left [expr {-$length / 2}]
-    rect m1 $left [expr {-$length / 2}] $right [expr {$length / 2}]
+    place $cell(tie) TIE_END_$::turned $left [expr {$row_y - 3.75}]
+    rect m1 $left [expr {-$row_y - 3.78}] $right [expr {$row_y + 3.33}]
 
-    # Emitter strap joining the two rows' rf_inp buses
-    rect m4 {*}[lindex [list $inp_x] 0 0] [expr {-[lindex $inn_track 1]}] [lindex $inp_x 1] [lindex $inp_track 1]
-    lassign $inp_track bottom top
-    cut via3 [expr {[lindex $inp_x 0] + 0.05}] [expr {$bottom + 0.05}] [expr {[lindex $inp_x 1] - 0.05}] [expr {$top - 0.05}]
-    lassign $inn_track bottom top
-    cut via3 [expr {[lindex $inp_x 0] + 0.05}] [expr {-$top + 0.05}] [expr {[lindex $inp_x 1] - 0.05}] [expr {-$bottom - 0.05}]
-
-    # Collector strap joining the upper row's rf_outp to the lower row's
-    lassign $outp_x left right
-    rect m3 $left [expr {-[lindex $outn_track 1]}] $right [lindex $outp_track 1]
-    cut via2 [expr {$left + 0.05}] [expr {[lindex $outp_track 0] + 0.05}] [expr {$right - 0.05}] [expr {[lindex $outp_track 1] - 0.05}]
-    cut via2 [expr {$left + 0.05}] [expr {-[lindex $outn_track 1] + 0.05}] [expr {$right - 0.05}] [expr {-[lindex $outn_track 0] - 0.05}]
-
-    # vb strap joining the two vb lines, with the base resistor beside it
+    # Base resistor from base_n up to the vb strap
     lassign $vb_x left right
-    rect m3 $left [expr {-[lindex $vb_line 1]}] $right [lindex $vb_line 1]
-    cut via3 [expr {$left + 0.05}] [expr {[lindex $vb_line 0] + 0.05}] [expr {$right - 0.05}] [expr {[lindex $vb_line 1] - 0.05}]
-    cut via3 [expr {$left + 0.05}] [expr {-[lindex $vb_line 1] + 0.05}] [expr {$right - 0.05}] [expr {-[lindex $vb_line 0] - 0.05}]
     lassign $rb_size width length
-    place $cell(rb) [twin RB1] $rb_x $rb_y
+    place $cell(rb) [twin RB2] $rb_x $rb_y
     lassign [heads rppd $rb_size $rb_x $rb_y] low high
     lassign $low x1 x2 y1 y2
-    rect {m1 m2} [expr {$x1 - 0.1}] [lindex $base_p_track 0] [expr {$x2 + 0.1}] $y2
-    cut via1 [expr {$x1 - 0.05}] [expr {[lindex $base_p_track 0] + 0.05}] [expr {$x2 + 0.05}] [expr {$y2 - 0.05}]
+    rect {m1 m2} [expr {$x1 - 0.1}] $bn0 [expr {$x2 + 0.1}] $y2
+    cut via1 [expr {$x1 - 0.05}] [expr {$bn0 + 0.05}] [expr {$x2 + 0.05}] [expr {$y2 - 0.05}]
     lassign $high x1 x2 y1 y2
     set jog [list [expr {$y1 - 0.2}] [expr {$y2 + 0.1}]]
     rect m1 [expr {$x1 - 0.1}] [lindex $jog 0] [expr {$x2 + 0.1}] [lindex $jog 1]
     rect m2 [expr {$x1 - 0.1}] [lindex $jog 0] $right [lindex $jog 1]
     cut via1 [expr {$x1 - 0.05}] [expr {[lindex $jog 0] + 0.05}] [expr {$x2 + 0.05}] [expr {[lindex $jog 1] - 0.05}]
     cut via2 [expr {$left + 0.05}] [expr {[lindex $jog 0] + 0.05}] [expr {$right - 0.05}] [expr {[lindex $jog 1] - 0.05}]
-    set ::vb_jog $jog
 
-    # Coupling capacitor of the other side: base_p on its plate, rf_inn on top
-    set plate_left [expr {-$cc_right}]
-    set mim_left [expr {$plate_left + 0.6}]
-    place $cell(cc) [twin CC2] $mim_left [expr {-$cc_side / 2}]
-    stack 2 4 {*}[lindex [list $stack_x] 0 0] [lindex $base_p_track 0] [lindex $stack_x 1] [lindex $base_p_track 1]
-    cut via4 [expr {[lindex $stack_x 0] + 0.06}] [expr {[lindex $base_p_track 0] + 0.06}] [expr {[lindex $stack_x 1] - 0.06}] [expr {[lindex $base_p_track 1] - 0.06}]
-    set tap [list [expr {$plate_left - 2.3}] [expr {$plate_left - 0.6}]]
-    set link {1.9 2.7}
-    rect m4 [expr {-[lindex $inp_x 1]}] [lindex $link 0] [lindex $tap 1] [lindex $link 1]
-    top_tap {*}$tap {*}$link [expr {$mim_left + $cc_side / 2}]
-
-    # Load resistor of the other side, on the outer collector bus
-    lassign $rl_size width length
-    set x [expr {-$width / 2}]
-    place $cell(rl) [twin RL2] $x $rl_y
-    lassign [heads rppd $rl_size $x $rl_y] low high
-    lassign $low x1 x2 y1 y2
-    rect m1 [expr {$x1 + 0.02}] [expr {[lindex $outn_track 0] + 0.05}] [expr {$x2 - 0.02}] $y2
-    cut via1 [expr {$x1 + 0.1}] [expr {[lindex $outn_track 0] + 0.1}] [expr {$x2 - 0.1}] [expr {min($y2, [lindex $outn_track 1]) - 0.05}]
+    # Coupling capacitor: base_n on its plate, rf_inp on top
+    set plate_left [expr {$cc_right - $cc_plate}]
+    set cc_y [expr {$bn1 + 1.5 - $cc_plate + 0.6}]
+    place $cell(cc) [twin CC1] [expr {$plate_left + 0.6}] $cc_y
+    stack 2 4 {*}[lindex [list $stack_x] 0 0] $bn0 [lindex $stack_x 1] $bn1
+    cut via4 [expr {[lindex $stack_x 0] + 0.06}] [expr {$bn0 + 0.06}] [expr {[lindex $stack_x 1] - 0.06}] [expr {$bn1 - 0.06}]
+    set tap [list [expr {$cc_right + 0.6}] [expr {$cc_right + 2.3}]]
+    set link {3.0 3.8}
+    rect m4 [lindex $tap 0] [lindex $link 0] [lindex $inp_x 1] [lindex $link 1]
+    top_tap {*}$tap {*}$link [expr {$plate_left + $cc_plate / 2}]
 }
-
 # Top-plate tap: Metal4 x1..x2 y1..y2 up to a Metal5 pad with TopVia1, and
 # TopMetal1 from the pad into the plate, sideways to x or upwards to y.
 proc top_tap {x1 x2 y1 y2 target {upwards 0}} {
@@ -389,41 +408,38 @@ proc top_tap {x1 x2 y1 y2 target {upwards 0}} {
 }
 
 # SUBSTRATE TIES
-set length [expr {2 * ($row_y + 3.58)}]
-set cell(tie) [device [size_name ptap1 1 $length] ptap1 w=1u l=${length}u]
+set cell(tie) [device [size_name ptap1 1 7.05] ptap1 w=1u l=7.05u]
 
 set turned 0
 draw_half
 set turned 1
 draw_half
 set turned 0
-
-# REPLICA EMITTER
-# The replica plates join in the middle on Metal3 and leave upwards.
-set r_x [lindex $slot_x [expr {$slots - 1 - $first_r}]]
-set plate [npn $replica_nx plate]
-rect m3 [expr {-$r_x - $plate}] -0.5 [expr {$r_x + $plate}] 0.5
-lassign [heads rppd $rer_size [expr {$r_x - 1.0}] $chain_y] low high
-rect m3 [expr {$r_x - $plate}] $row_y [expr {$r_x + $plate}] [lindex $low 3]
 
 # INPUT SHUNT CAPACITOR
-# Over the replica: rf_inn bridges under its Metal5 plate, rf_inp through the
-# top plate to both rf_inp bridges.
+# Above the upper row: its plate sits on the rf_inn bus, and rf_inp comes up
+# from the near bus beside it.
+lassign [track near_track] near0 near1
+lassign [track far_track] far0 far1
 set half [expr {$cin_side / 2}]
-place $cell(cin) CIN -$half -$half
-foreach track [list $inn_track [list [expr {-[lindex $inp_track 1]}] [expr {-[lindex $inp_track 0]}]]] {
-    lassign $track bottom top
-    cut via4 [expr {-$half - 0.3}] [expr {$bottom + 0.06}] [expr {$half + 0.3}] [expr {$top - 0.06}]
-}
-set tap_x [expr {$half + 1.2}]
-top_tap $tap_x [expr {$tap_x + 1.6}] {*}$inp_track 0
-set turned 1
-top_tap $tap_x [expr {$tap_x + 1.6}] {*}$inn_track 0
-set turned 0
+place $cell(cin) CIN -$half [expr {$far0 + 0.6}]
+cut via4 [expr {-$half - 0.3}] [expr {$far0 + 0.06}] [expr {$half + 0.3}] [expr {$far1 - 0.06}]
+set tap [list [expr {$half + 1.8}] [expr {$half + 3.5}]]
+rect m4 [lindex $tap 0] $near0 [lindex $tap 1] $near1
+cut via3 [expr {[lindex $tap 0] + 0.06}] [expr {$near0 + 0.06}] [expr {[lindex $tap 1] - 0.06}] [expr {$near1 - 0.06}]
+set middle [expr {($near0 + $near1) / 2}]
+rect m5 [lindex $tap 0] [expr {$middle - 0.83}] [lindex $tap 1] [expr {$middle + 0.83}]
+cut via4 [expr {[lindex $tap 0] + 0.06}] [expr {$near0 + 0.06}] [expr {[lindex $tap 1] - 0.06}] [expr {$near1 - 0.06}]
+set centre [expr {([lindex $tap 0] + [lindex $tap 1]) / 2}]
+cut via5 [expr {$centre - 0.32}] [expr {$middle - 0.32}] [expr {$centre + 0.32}] [expr {$middle + 0.32}]
+set cin_middle [expr {$far0 + 0.6 + $half}]
+rect m6 [lindex $tap 0] [expr {$middle - 0.83}] [lindex $tap 1] [expr {$cin_middle + 0.83}]
+rect m6 0 [expr {$cin_middle - 0.83}] [lindex $tap 1] [expr {$cin_middle + 0.83}]
 
 # REPLICA EMITTER CHAIN
-# RER1 takes emitter_r_1 from below, the chain runs leftwards with its joints
-# alternately on top and below, and the last rsil ends on the vss plate of CLOAD.
+# emitter_r_1 rises on Metal4 from the left exit column of the upper row; the
+# chain runs rightwards with its joints alternately below and on top, and the
+# rsil ends on the vss plate of CVB.
 set chain {}
 for {set index 1} {$index <= $rer_count} {incr index} {
     lappend chain [list RER$index rppd $rer_size $cell(rer)]
@@ -431,65 +447,78 @@ for {set index 1} {$index <= $rer_count} {incr index} {
 for {set index 1} {$index <= $rhw_count} {incr index} {
     lappend chain [list [expr {$rhw_count > 1 ? "RHW$index" : "RHW"}] rsil $rhw_size $cell(rhw)]
 }
-set x [expr {$r_x + $plate}]
+set riser [list [expr {-$exit_x - 0.4}] [expr {-$exit_x + 0.4}]]
+set x [expr {-$exit_x - 1.0}]
 set previous {}
 set side 0                       ;# 0 below, 1 on top: the head that takes the current in
 foreach entry $chain {
     lassign $entry name kind size device
     set width [lindex $size 0]
-    set x [expr {$x - $width}]
     set y [expr {$kind eq "rsil" ? $chain_y - 0.1 : $chain_y}]
     place $device $name $x $y
     set these [heads $kind $size $x $y]
     if {$previous eq ""} {
         lassign [lindex $these 0] x1 x2 y1 y2
-        stack 1 3 [expr {$r_x - $plate}] [expr {$y1 - 0.3}] [expr {$r_x + $plate}] $y2
+        rect m4 {*}[lindex [list $riser] 0 0] [expr {$row_y - 0.7}] [lindex $riser 1] $y2
+        cut via3 [expr {[lindex $riser 0] + 0.06}] [expr {$row_y - 0.6}] [expr {[lindex $riser 1] - 0.06}] [expr {$row_y + 0.6}]
+        stack 1 4 [lindex $riser 0] [expr {$y1 - 0.3}] [lindex $riser 1] $y2
     } else {
-        lassign [lindex $previous $side] x1 - y1 y2
-        lassign [lindex $these $side] - x2 y3 y4
-        rect m1 [expr {$x2 - 1.0}] [expr {min($y1, $y3)}] [expr {$x1 + 1.0}] [expr {max($y2, $y4)}]
+        lassign [lindex $previous $side] - x1 y1 y2
+        lassign [lindex $these $side] x2 - y3 y4
+        rect m1 [expr {$x1 - 1.0}] [expr {min($y1, $y3)}] [expr {$x2 + 1.0}] [expr {max($y2, $y4)}]
     }
     set side [expr {1 - $side}]
     set previous $these
-    set x [expr {$x - 1.5}]
+    set x [expr {$x + $width + 1.5}]
 }
 lassign [lindex $previous $side] x1 x2 y1 y2
-set ground_x [list $x1 [expr {$x1 + 1.5}]]
+set ground_x [list [expr {$x2 - 1.5}] $x2]
+set mim_y [expr {$chain_y + 5.5}]
 rect m1 {*}[lindex [list $ground_x] 0 0] $y1 [lindex $ground_x 1] $y2
 rect m2 [lindex $ground_x 0] $y1 [lindex $ground_x 1] [expr {$mim_y + 0.9}]
-cut via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.03}] [expr {$x1 + 1.44}] [expr {$y2 - 0.03}]
+cut via1 [expr {$x2 - 1.44}] [expr {$y1 + 0.03}] [expr {$x2 - 0.06}] [expr {$y2 - 0.03}]
 stack 2 5 [lindex $ground_x 0] [expr {$mim_y + 0.1}] [lindex $ground_x 1] [expr {$mim_y + 0.9}]
 
 # REPLICA BASE CHAIN
-# RBR1 hangs from the vb jog beside RB1, the last one feeds base_r.
-if {$rbr_count % 2} {
-    error "lna_core.tcl: the replica base chain is drawn for an even count"
-}
+# A column left of the input capacitor: RBR1 hangs from the vb line, the last
+# one stands on the base_r bus.
+lassign [track base_r_track] br0 br1
 lassign $rbr_size width length
-set y [expr {-$length - 0.28}]
-for {set index 1} {$index <= $rbr_count} {incr index} {
-    set x [expr {$rbr_x + 1.5 * ($index - 1)}]
-    place $cell(rbr) RBR$index $x $y
-    lassign [heads rppd $rbr_size $x $y] low high
-    if {$index > 1} {
-        lassign [expr {$index % 2 ? $high : $low}] - - y1 y2
-        rect m1 [expr {$x - 1.5}] $y1 [expr {$x + $width}] $y2
+set rbr_x [expr {-$half - 8.0}]
+set y [expr {$br1 + 0.6}]
+for {set index $rbr_count} {$index >= 1} {incr index -1} {
+    place $cell(rbr) RBR$index $rbr_x $y
+    lassign [heads rppd $rbr_size $rbr_x $y] low high
+    lassign $low x1 x2 y1 y2
+    if {$index == $rbr_count} {
+        rect m1 [expr {$x1 - 0.1}] $br0 [expr {$x2 + 0.1}] $y2
+        cut via1 [expr {$x1 - 0.05}] [expr {$br0 + 0.05}] [expr {$x2 + 0.05}] [expr {$br1 - 0.05}]
+    } else {
+        rect m1 [expr {$x1 - 0.1}] [lindex $last 2] [expr {$x2 + 0.1}] $y2
     }
+    set last $high
+    set y [expr {$y + $length + 0.86 + 0.3}]
 }
-lassign $high x1 x2 y1 y2
-rect {m1 m2} [expr {$x1 - 0.1}] [lindex $base_r_track 0] [expr {$x2 + 0.1}] [lindex $base_r_track 1]
-cut via1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
-rect m2 [expr {$x1 - 0.1}] [lindex $base_r_track 0] [expr {$r_x + [npn $replica_nx strip]}] [lindex $base_r_track 1]
-lassign [heads rppd $rbr_size $rbr_x $y] low high
-lassign $high x1 x2 y1 y2
-rect m1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-rect m2 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [lindex $vb_jog 1]
-rect m2 [expr {$x1 - 0.1}] {*}[lindex [list $vb_jog] 0 0] $rb_x [lindex $vb_jog 1]
-cut via1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+lassign $last x1 x2 y1 y2
+rect m1 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] [lindex $vb_line 1]
+stack 1 5 [expr {$x1 - 0.1}] [lindex $vb_line 0] [expr {$x2 + 0.1}] [lindex $vb_line 1]
+
+# VB
+# Straps at both ends from the replica collectors and base resistors up to the
+# Metal5 line over the core.
+set vb_bottom [expr {-$rb_top - 0.2}]
+foreach side {-1 1} {
+    set left [expr {$side < 0 ? [lindex $vb_x 0] : -[lindex $vb_x 1]}]
+    set right [expr {$left + [lindex $vb_x 1] - [lindex $vb_x 0]}]
+    rect m3 $left $vb_bottom $right [lindex $vb_line 1]
+    stack 3 5 $left [lindex $vb_line 0] $right [lindex $vb_line 1]
+}
+rect m5 [lindex $vb_x 0] {*}[lindex [list $vb_line] 0 0] [expr {-[lindex $vb_x 0]}] [lindex $vb_line 1]
 
 # DECOUPLING ROW
 # CLOAD, CVB and CCT side by side above the core, with their vss plates
 # joined to the top of the substrate ring.
+set pad_y [list [expr {$chain_y + 3.2}] [expr {$chain_y + 4.86}]]
 set gap 1.5
 set plates {}
 foreach key {cload cvb cct} {
@@ -502,7 +531,7 @@ foreach key {cload cvb cct} name {CLOAD CVB CCT} size $plates {
     set x [expr {$x + $size + $gap}]
 }
 set ring_top [expr {$mim_y + [lindex $plates 1] + 1.0}]
-set ring_bottom [expr {-[lindex $vb_line 1] - 1.0}]
+set ring_bottom [expr {$vb_bottom - 1.0}]
 foreach key {cload cvb cct} {
     lassign $mim_plate($key) x1 x2 y2
     set middle [expr {($x1 + $x2) / 2}]
@@ -514,8 +543,8 @@ foreach key {cload cvb cct} {
 set x [expr {[lindex $mim_plate(cvb) 0] + 10.0}]
 set riser [list $x [expr {$x + 1.7}]]
 rect m4 {*}[lindex [list $riser] 0 0] [lindex $vb_line 0] [lindex $riser 1] [lindex $pad_y 1]
+cut via4 [expr {[lindex $riser 0] + 0.06}] [expr {[lindex $vb_line 0] + 0.06}] [expr {[lindex $riser 1] - 0.06}] [expr {[lindex $vb_line 1] - 0.06}]
 top_tap {*}$riser {*}$pad_y [expr {$mim_y + 3.0}] 1
-
 # SUPPLY DROP
 lassign $rdrop_size width length
 set x [lindex $mim_plate(cload) 0]
@@ -562,8 +591,8 @@ rect m1 [expr {-$ring_inner}] $ring_bottom $outer $ring_top
 
 # Dummy ties down to the ring
 lassign $tie_x left right
-rect m1 $left $ring_bottom $right [expr {-$row_y - 3.58}]
-rect m1 [expr {-$right}] $ring_bottom [expr {-$left}] [expr {-$row_y - 3.58}]
+rect m1 $left $ring_bottom $right [expr {-$row_y - 3.78}]
+rect m1 [expr {-$right}] $ring_bottom [expr {-$left}] [expr {-$row_y - 3.78}]
 
 # CUTS
 foreach entry $cuts {
@@ -580,14 +609,15 @@ pin vload metal1 [expr {$x1 + 7.0}] [expr {($y1 + $y2) / 2}]
 lassign $rct_high x1 x2 y1 y2
 pin rf_ct metal1 [expr {$x1 + 7.0}] [expr {($y1 + $y2) / 2}]
 pin vss metal1 0 [expr {$ring_bottom - 0.4}]
-pin vb metal4 0 [expr {([lindex $vb_line 0] + [lindex $vb_line 1]) / 2}]
+pin vb metal5 0 [expr {([lindex $vb_line 0] + [lindex $vb_line 1]) / 2}]
 pin rf_inp metal4 [expr {[lindex $inp_x 0] + 1.0}] 0
 pin rf_inn metal4 [expr {-[lindex $inp_x 0] - 1.0}] 0
-pin rf_outp metal3 [expr {[lindex $outp_x 0] + 1.0}] 0
-pin rf_outn metal3 [expr {-[lindex $outp_x 0] - 1.0}] 0
+set x [expr {$rl_x + [lindex $rl_size 0] / 2}]
 set y [expr {$rl_y + [lindex $rl_size 1] + 0.28}]
-pin ln metal1 0 $y
-pin lp metal1 0 -$y
+pin rf_outp metal1 $x $y
+pin rf_outn metal1 [expr {-$x}] [expr {-$y}]
+pin lp metal1 $x [expr {$rl_y - 0.28}]
+pin ln metal1 [expr {-$x}] [expr {0.28 - $rl_y}]
 
 # CHECK AND WRITE
 select top cell
