@@ -27,9 +27,9 @@ set rl_y 1.45                    ;# body of the upper load resistor, its rf_outp
 set row_y 7.34                   ;# emitter line; collectors face the channel
 set near_track {0.95 1.75}       ;# Metal3 rf_inp bus, from the emitter line
 set far_track {2.75 3.55}        ;# Metal4 rf_inn bus
-set base_n_track {4.1 4.5}       ;# Metal2 base buses
-set base_p_track {5.1 5.5}
-set base_r_track {6.5 6.9}
+set base_n_track {4.0 4.4}       ;# Metal2 base buses, spread to keep base_p and base_n apart
+set base_p_track {5.9 6.3}
+set base_r_track {8.2 8.6}
 set pad {3.3 2.5}                ;# collector via pads, below the emitter line
 set vb_line {23.0 23.8}          ;# Metal5 above the input capacitor
 set chain_y 25.3                 ;# replica emitter chain
@@ -480,28 +480,25 @@ cut via1 [expr {$x2 - 1.44}] [expr {$y1 + 0.03}] [expr {$x2 - 0.06}] [expr {$y2 
 stack 2 5 [lindex $ground_x 0] [expr {$mim_y + 0.1}] [lindex $ground_x 1] [expr {$mim_y + 0.9}]
 
 # REPLICA BASE CHAIN
-# A column left of the input capacitor: RBR1 hangs from the vb line, the last
-# one stands on the base_r bus.
-lassign [track base_r_track] br0 br1
-lassign $rbr_size width length
-set rbr_x [expr {-$half - 8.0}]
-set y [expr {$br1 + 0.6}]
-for {set index $rbr_count} {$index >= 1} {incr index -1} {
-    place $cell(rbr) RBR$index $rbr_x $y
-    lassign [heads rppd $rbr_size $rbr_x $y] low high
-    lassign $low x1 x2 y1 y2
-    if {$index == $rbr_count} {
-        rect m1 [expr {$x1 - 0.1}] $br0 [expr {$x2 + 0.1}] $y2
-        cut via1 [expr {$x1 - 0.05}] [expr {$br0 + 0.05}] [expr {$x2 + 0.05}] [expr {$br1 - 0.05}]
-    } else {
-        rect m1 [expr {$x1 - 0.1}] [lindex $last 2] [expr {$x2 + 0.1}] $y2
-    }
-    set last $high
-    set y [expr {$y + $length + 0.86 + 0.3}]
+# Side by side left of the input capacitor: RBR1 from vb, RBR2 down to the base_r bus.
+if {$rbr_count != 2} {
+    error "lna_core.tcl: the replica base chain is drawn for two resistors"
 }
-lassign $last x1 x2 y1 y2
-rect m1 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] [lindex $vb_line 1]
-stack 1 5 [expr {$x1 - 0.1}] [lindex $vb_line 0] [expr {$x2 + 0.1}] [lindex $vb_line 1]
+lassign [track base_r_track] br0 br1
+set rbr_x [expr {-$half - 8.0}]
+set y [expr {$br1 + 0.9}]
+place $cell(rbr) RBR2 $rbr_x $y
+place $cell(rbr) RBR1 [expr {$rbr_x - 1.5}] $y
+lassign [heads rppd $rbr_size $rbr_x $y] low high
+lassign $low x1 x2 y1 y2
+rect m1 [expr {$x1 - 0.1}] $br0 [expr {$x2 + 0.1}] $y2
+cut via1 [expr {$x1 - 0.05}] [expr {$br0 + 0.05}] [expr {$x2 + 0.05}] [expr {$br1 - 0.05}]
+lassign $high - x2 y1 y2
+rect m1 [expr {$rbr_x - 1.6}] $y1 [expr {$x2 + 0.1}] $y2
+lassign [heads rppd $rbr_size [expr {$rbr_x - 1.5}] $y] low
+lassign $low x1 x2 y1 y2
+stack 1 5 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+rect m5 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [lindex $vb_line 1]
 
 # VB
 # Straps at both ends from the replica collectors and base resistors up to the
