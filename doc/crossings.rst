@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The four corners of the configuration pair slow transistors with slow passives and fast with fast. We ran the shortest bench of each block once at the crossings that the specification's ranges also allow, with ``make crossings`` on 2026-12-22. Every figure below is from the schematic (the core was not drawn yet), with the circuit as it stands after the margin changes of doc/failures.rst. The fast and hot case at the high supply with wcs passives has since become a corner of the project's own configuration, so CI runs it.
+The four corners of the configuration pair slow transistors with slow passives and fast with fast. We ran the shortest bench of each block once at the crossings that the specification's ranges also allow, with ``make crossings`` on 2026-12-22. Every figure below is from the schematic (the core was not drawn yet), with the circuit as it stood after the margin changes of doc/failures.rst, before the core was drawn and C_in went from 170 to 145 fF for its wiring. The crossings were not run again on the extracted core. The fast and hot case at the high supply with wcs passives has since become a corner of the project's own configuration, so CI runs it.
 
 .. list-table:: Crossings
    :header-rows: 1

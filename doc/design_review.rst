@@ -19,12 +19,12 @@ Findings
      - The first balun (Lp 0.35 nH, Ls 0.4 nH, k 0.7) leaves about 30 ohm of leakage reactance untuned, so S11 is -4 to -6 dB at tt.
      - blocking
      - Step-down balun (Lp 0.45 nH, Ls 0.17 nH, k 0.75) and a 170 fF cap_cmim C_in across ``rf_inp``-``rf_inn``. Nothing is added to the balun.
-     - ``sparam`` bench: S11 -9.9 dB, mu 1.19, mu' 1.07 at tt. Worst over the CI corners: S11 -7.5 dB (ff_cold), mu' 1.07. The scripts are tested with ports in both orders. Corners run in CI, crossings not run yet.
+     - ``sparam`` bench on the extracted core (``.ci/run``): S11 -9.48 dB at tt, worst -7.29 dB at ff_cold, mu at least 1.083 and mu' at least 1.070. The balun is now 0.44 nH to 0.16 nH and C_in 145 fF (D1). The crossings gave -7.87 dB at worst on the schematic (doc/crossings.rst). The scripts are tested with ports in both orders.
    * - R2
      - The noise budget left out the load noise and r_e and took r_b too low. Estimates were 3.9-6.2 dB at tt.
      - blocking
      - 16 emitters a side, 3.0 mA, R_L of 5 ohm with the DC drop in a shared R_drop, port resistor at 290 K.
-     - ``noise`` bench: 3.74 dB at tt and 4.97 dB at ss_hot. Shares of the output noise at 27 GHz, from a scratch run of the same deck at tt before the balun correction (so the balun share is now higher): port 48.7 %, pair 23.9 % (collector shot 13.2 %, base resistance 8.2 %, r_e 1.6 %), balun 18.2 %, load coils 4.4 %, R_L 3.0 %, mixer 0.8 %, R_b 0.4 %.
+     - ``noise`` bench on the extracted core (``.ci/run``): 3.71 dB at tt and 4.83 dB at ss_hot. Shares of the output noise at 27 GHz at ss_hot, from a scratch run of the same deck on the schematic after the changes of D1: port 35 %, balun 21 %, collector shot noise 20 %, base resistance 9 %, load coils 5 %, R_L 4 %, mixer 1.5 %.
    * - R3
      - The search keeps the largest code with vsense <= vref, so the error is one-sided by up to 1 LSB.
      - blocking
@@ -34,7 +34,7 @@ Findings
      - The replica error was understated (area draw also scales r_e, doubled base drop, no balun DC resistance, kickback on vsense). The total came to 6.6-7.1 %.
      - blocking
      - Every replica resistor is scaled by the current ratio (2 R_b, 4 R_ct plus twice the half-winding resistance in rsil). vsense carries 2 pF, and vref an equal capacitor in the comparator.
-     - ``op_ratio`` bench (``make review``): I_core / (4 I_replica) = 1.0043 at tt, both as emitter currents. Scratch runs of an earlier version that took the replica's collector current gave 1.008 at ss_hot, 1.003 at ff_cold, 1.000 at 1.35 V and -40 C, and 1.018 at ff, 85 C, 1.65 V with wcs resistors. These have not been repeated with emitter currents. The cal_mismatch row runs in CI.
+     - ``op_ratio`` bench, both as emitter currents (``signoff sim`` and ``make crossings``, schematic): 1.0044 at tt, 1.0061 at ss_hot, 1.0011 at ff_cold, 0.9990 at 1.35 V and -40 C, and 1.0167 at ff, 85 C, 1.65 V with wcs passives. The replica is now eight single-emitter devices. The cal_mismatch row (2.77 % worst) and the project's cal_mismatch_hot row (2.72 % worst) run in CI.
    * - R5
      - The mirror gate was taken as tau = 1.9-2.5 us, so 10 cycles at 2 MHz would leave up to 1.1 LSB unsettled.
      - blocking
@@ -49,7 +49,7 @@ Findings
      - VCE reaches 1.51 V at 1.65 V and 85 C with wcs resistors.
      - major
      - R_drop (45 ohm) at ``vload`` carries both currents.
-     - ``ac`` bench: vce_max_v 1.23 V at tt. A scratch run of the worst crossing (ff, 85 C, 1.65 V, wcs) gave 1.43 V. The crossing is not a row of the configuration yet.
+     - ``ac`` bench in CI: vce_max_v 1.20 V at tt and 1.40 V at ff, 85 C, 1.65 V with wcs passives, which is now a corner of the project's configuration (ff_hot_high_wcs).
    * - R8
      - A transient resolving the tone over the whole search needs about 2e7 steps.
      - major
@@ -69,7 +69,7 @@ Findings
      - An uncascoded PMOS mirror cannot hold the replica and sense outputs to 0.5 %, because their drains sit about 0.65 V apart and the Early voltage at short L is under 10 V.
      - blocking
      - A PMOS cascode on the sense output only. Its gate comes from a diode hung from ``vb`` at the cascode's current density, fed by a tap of the DAC current that is returned to ``vb``.
-     - Scratch operating points of ``bias_mirror``: sense error -6.3 % without and -0.07 % with the cascode at tt, -11.3 % and -0.45 % at 1.35 V and -40 C. The planted fault ``sense_uncascoded`` takes the cascode out, and the ``top`` bench then gives cal_error 7.5 % at tt and 12.0 % at ss_cold (``signoff sim`` on a patched copy before the balun correction), so the cal_error row catches the case. The CI run caught the fault again after the correction.
+     - Scratch operating points of ``bias_mirror``: sense error -6.3 % without and -0.07 % with the cascode at tt, -11.3 % and -0.45 % at 1.35 V and -40 C. The planted fault ``sense_uncascoded`` takes the cascode out, and the cal_error row catches it in CI. A run of the fault on the drawn schematics gave 7.88 % at tt and 12.57 % at ss_cold.
 
 Review of the landed circuit
 ----------------------------
@@ -89,7 +89,7 @@ The landed circuit was reviewed by reading its netlists and benches and by short
      - NF 4.97 dB at ss_hot and S11 -7.55 dB at ff_cold on the schematic, with both rows taken on the extracted core.
      - blocking for the layout
      - 10 % more core current, Ls 0.16 nH, Lp 0.44 nH, Cc 400 fF, centred between ss_hot and ff_cold. The aim of 4.6 dB and -8.5 dB was not reached. Three attempts are recorded in doc/failures.rst.
-     - ``noise`` and ``sparam`` benches at every corner of the configuration (schematic, ``signoff sim`` on 2026-12-22): NF 4.78 dB at ss_hot, S11 -7.20 dB at ff_cold. The extracted figures are in the README.
+     - ``noise`` and ``sparam`` benches at every corner of the configuration (schematic, ``signoff sim`` on 2026-12-22): NF 4.78 dB at ss_hot, S11 -7.20 dB at ff_cold with estimated wire loads. On the extracted core, after C_in was brought to 145 fF for the drawn emitter wiring, CI gave NF 4.83 dB at ss_hot and S11 -7.29 dB at ff_cold, and core_nf 4.82 dB at ss_hot.
    * - D2
      - Nothing showed the stability of the common mode, in which the cross-coupled pair is a loop too.
      - major

@@ -83,3 +83,15 @@ Emitter buses coupled by 56 fF
 
 vb bus between the collector buses
    A vb bus between the two collector buses coupled 42 fF to each output. vb now runs as a Metal4 ring outside the rows, and narrower collector buses and stubs brought each output from 83 fF to 42 fF of wiring. Gain at tt on the extracted core went from 8.9 to 10.7 dB.
+
+Output wiring of the drawn core
+   On the extracted core the gain at ss_hot was 8.1 dB and NF 5.08 dB, against 13.6 dB and 4.78 dB on the schematic, because each output carried 42 fF of wiring against a load tank of about 80-120 fF a side. The rows were turned so that the collectors face a middle channel that holds both load resistors, whose heads serve as the collector buses, and the replica moved to the row ends. Each output's wiring fell to 19 fF, and the gain at ss_hot rose to 11.3 dB. RL's 40 um wide heads are still about 15 fF of the 25 fF on each side.
+
+Input match with the drawn emitter wiring
+   NF at ss_hot stayed at 5.03 dB on the extracted core with the 170 fF C_in, because the emitter wiring (10 fF between the emitters and 18 fF to vss on each) adds to it. C_in is now 145 fF, which gives 4.83 dB at ss_hot and S11 -7.29 dB at ff_cold on the extracted core. Without the wire loads, the schematic then misses S11 at ff_cold by 0.12 dB.
+
+Layout slips on the way
+   The replica collectors were left off vb in LVS, because a Metal2 line ended 0.05 um short of its via, and it now runs past the via. A full-height substrate tie beside rows whose implant stops at the channel left a pSD.b notch, so each row has its own tie. A TopMetal1 riser 1.16 um from the input capacitor's plate broke TM1.b, and the tap was moved out.
+
+Core fault caught by LVS
+   Once the core was simulated from its extraction, the schematic fault that returns each Cc to its own emitter no longer moved the nf row, and signoff reported the fault as not caught. It is now run in the core's configuration, where its LVS check catches it.

@@ -8,7 +8,7 @@ pipcal-lna is a differential low-noise amplifier for the 24.25-29.5 GHz 5G NR FR
  port ───┤ primary  second. ├───────────┤ Q1 (8 x npn13G2 Nx=2)      ├──R_L── lp ──L──┐
          │        centre tap├── rf_ct ──┤ R_ct || C_ct, Cc crossed   │                 vload ── R_drop ── vdda
          │                  ├───────────┤ Q2 (8 x npn13G2 Nx=2)      ├──R_L── ln ──L──┘
-         └──────────────────┘  rf_inn   │ replica (4 x Nx=2) on vb   │ rf_outn   to the mixer
+         └──────────────────┘  rf_inn   │ replica (8 x Nx=1) on vb   │ rf_outn   to the mixer
                                         └─────────────▲─────────────┘
                                                       │ I_core / 4
  vref ──► vi_ref ── I_ref ──► bias_dac ── I_dac ──► bias_mirror ──► vsense, rsil R_s
@@ -17,38 +17,49 @@ pipcal-lna is a differential low-noise amplifier for the 24.25-29.5 GHz 5G NR FR
                             cal_sar ◄──────── cmp ─────────── cal_comparator ◄── vref
 ```
 
-The pair's emitters take the balun secondary (`rf_inp`, `rf_inn`) and its centre tap returns through R_ct to vss. Each base is driven through a 300 fF cap_cmim from the opposite emitter, which boosts the effective transconductance by 2 Cc/(Cc + C_pi) and lowers the noise that the fixed input match would otherwise impose. The collectors drive 5 ohm rppd resistors in series with 0.42 nH coils, which meet at the decoupled `vload` node. A shared R_drop from `vload` to `vdda` sets the collector-emitter voltage.
+The pair's emitters take the balun secondary (`rf_inp`, `rf_inn`) and its centre tap returns through R_ct to vss. Each base is driven through a 400 fF cap_cmim from the opposite emitter, which boosts the effective transconductance by 2 Cc/(Cc + C_pi) and lowers the noise that the fixed input match would otherwise impose. The collectors drive 5 ohm rppd resistors in series with 0.42 nH coils, which meet at the decoupled `vload` node. A shared R_drop from `vload` to `vdda` sets the collector-emitter voltage.
 
-The calibrated core current is 8 vref / R_s, where R_s is the 1.06 kOhm rsil resistor in `bias_mirror`. The search takes 57 cycles of the 0.5 MHz clock.
+The calibrated core current is 8 vref / R_s, where R_s is the 0.97 kOhm rsil resistor in `bias_mirror`, so 3.3 mA at tt. A 145 fF cap_cmim across the emitters and the balun (0.44 nH primary, 0.16 nH secondary, k 0.75) set the input match. The search takes 57 cycles of the 0.5 MHz clock.
 
 ## Results
 
-Every figure below is from the schematic, because no block is drawn yet. All come from `signoff run signoff/pipcal_lna.toml` in `.ci/run` on a clean clone with an empty HOME on 2026-12-22. The worst is taken over tt, ss_cold, ss_hot and ff_cold, and for cal_mismatch over the 10 fixed-seed samples at 1.35 V and -40 C.
+The core (`lna_core`) is drawn, and every row of `signoff/pipcal_lna.toml` simulates its extracted netlist (Magic, capacitance only). The other leaves are simulated from their schematics, and signoff's status words say "on the schematic" for that reason. The extracted figures come from `signoff run` in `.ci/run` on a clean clone with an empty HOME on 2026-12-22. The worst is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs passives), and for the mismatch rows over their 10 fixed-seed samples. The schematic column is from `signoff sim signoff/pipcal_lna.toml ac noise sparam cm_kick --schematic` on the same day, with the core's schematic carrying no wire loads.
 
-| row | figure | limit | bench | tt, schematic | worst, schematic |
+| row | limit | bench | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|---|
-| gain | gain_min_db | >= 10 dB | ac | 16.31 dB | 13.21 dB (ss_hot) |
-| nf | nf_max_db | <= 5 dB | noise | 3.74 dB | 4.97 dB (ss_hot) |
-| nf_typical (stretch) | nf_max_db | <= 4 dB at tt | noise | 3.74 dB | |
-| s11 | s11_max_db | <= -7 dB | sparam | -9.89 dB | -7.55 dB (ff_cold) |
-| s11_typical (stretch) | s11_max_db | <= -10 dB at tt | sparam | -9.89 dB, missed | |
-| mu | mu_min | > 1 | sparam | 1.187 | 1.160 (ss_hot) |
-| mu_prime | mu_prime_min | > 1 | sparam | 1.071 | 1.070 (ff_cold) |
-| vce | vce_max_v | <= 1.5 V | ac | 1.226 V | 1.283 V (ff_cold) |
-| cal_error | cal_error_pct | <= 6 % | top | 0.33 % (code 12) | 1.09 % (ss_hot) |
-| cal_mismatch | cal_error_pct | <= 6 % | top | | 2.38 % (sample 5) |
-| cal_cycles | cal_cycles | <= 64 | top | 57 | 57 |
-| function_typical | gain_tran_db | >= 10 dB at tt | top | 19.42 dB | |
-| function | gain_tran_db | >= 10 dB | top | 19.42 dB | 16.14 dB (ss_hot) |
-| power | power_mw | <= 8 mW at tt | top | 6.46 mW | |
-| power_down | core_current_ua | <= 1 uA | pd | 2.4e-8 uA | 3.7e-7 uA (ss_hot) |
-| vi_stability | phase_margin_deg | >= 60 deg | vi_loop | 79.6 deg | 77.3 deg (ff_cold) |
+| gain | >= 10 dB | ac | 14.28 dB | 11.54 dB (ss_hot) | 15.51 dB (ss_hot) |
+| nf | <= 5 dB | noise | 3.71 dB | 4.83 dB (ss_hot) | 4.89 dB (ss_hot) |
+| nf_typical (stretch) | <= 4 dB at tt | noise | 3.71 dB | | |
+| s11 | <= -7 dB | sparam | -9.48 dB | -7.29 dB (ff_cold) | -6.88 dB (ff_cold), missed |
+| s11_typical (stretch) | <= -10 dB at tt | sparam | -9.48 dB, missed | | |
+| mu | > 1 | sparam | 1.111 | 1.083 (ff_hot_high_wcs) | 1.174 |
+| mu_prime | > 1 | sparam | 1.075 | 1.070 (ff_hot_high_wcs) | 1.069 |
+| vce | <= 1.5 V | ac | 1.200 V | 1.402 V (ff_hot_high_wcs) | 1.402 V |
+| cal_error | <= 6 % | top | 0.08 % (code 12) | 2.54 % (ff_hot_high_wcs) | |
+| cal_mismatch | <= 6 % | top | | 2.77 % (tt process, 1.35 V, -40 C, sample 5) | |
+| cal_mismatch_hot (own row) | <= 6 % | top | | 2.72 % (ff_hot_high_wcs, sample 6) | |
+| cal_cycles | <= 64 | top | 57 | 57 | |
+| function_typical, function | >= 10 dB | top | 17.43 dB | 14.41 dB (ss_hot) | |
+| power | <= 8 mW at tt | top | 7.07 mW | | |
+| power_down | <= 1 uA | pd | 2.4e-8 uA | 1.2e-6 uA (ff_hot_high_wcs) | |
+| vi_stability | >= 60 deg | vi_loop | 79.7 deg | 77.4 deg (ff_cold) | |
+| pd_pulse (own row) | <= 6 % | top_pd | 0.08 % | 2.54 % (ff_hot_high_wcs) | |
+| cm_stability (own row) | <= 5 % | cm_kick | 0.47 % | 1.30 % (ss_hot) | 1.54 % (ss_hot) |
+| core_nf (`signoff/lna_core.toml`) | <= 5 dB | core_noise | 3.71 dB | 4.82 dB (ss_hot) | |
 
-The noise figure at ss_hot has only 0.03 dB of margin, and the S11 stretch goal at tt is missed by 0.11 dB. Both moved when the balun model was corrected to Q = 12 over its whole secondary (see doc/failures.rst). The levers for the next pass are the core current and the emitter area.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open. The whole of `.ci/run` took 160 s of wall time on the 8-core machine, and one `top` run takes 16 s of CPU and about 8500 time steps.
 
-The RF benches trim the code in their own `.control` on the operating point, MSB first, as the logic does. The top bench runs the real search logic in Icarus through `d_cosim` and took 15 s of CPU and 8558 time steps at tt in the same run.
+The margins are thin where the calibrated current is lowest and highest: 0.17 dB of NF at ss_hot and 0.29 dB of S11 at ff_cold. The calibrated current follows 1/R(rsil), so gm spreads about 3:1 over the corners, and doc/failures.rst records three attempts to gain margin on both rows at once. C_in is tuned with the core's emitter wiring counted, so the bare schematic, which has no wire loads, misses S11 at ff_cold by 0.12 dB. The extraction has no wire resistance, and lead resistance in the emitters and bases would cost NF (row E1 of doc/design_review.rst). The S11 stretch goal at tt is missed by 0.52 dB. A stretch row gates nothing, so signoff prints it as a note.
 
-Two circuit faults are planted in copies by `signoff run`, and both were caught in the same run. With each Cc returned to its own side's emitter the noise figure is 22.2 dB at tt, which fails the nf row. With the sense cascode left out of `bias_mirror` the calibration error is 7.5 % at tt and 12.0 % at ss_cold, which fails the cal_error row. These two fault figures are from `signoff sim` on patched copies made before the balun correction. The whole CI job (package install, build, Tcl tests and `signoff run` with both faults) took 66 s of wall time on the 8-core machine, measured with `.ci/run` on a clean clone with an empty HOME on 2026-12-22.
+Three faults are planted, and CI caught all three in the same run:
+
+| fault | slip | caught by |
+|---|---|---|
+| cc_own_emitter | each Cc drawn in the core's schematic to its own side's emitter | lvs of `signoff/lna_core.toml`, because the drawn core keeps the crossing |
+| replica_emitter_open | the Metal3 strap of the replica emitters drawn from one column only | lvs of `signoff/lna_core.toml` |
+| sense_uncascoded | the sense output of `bias_mirror` without its cascode | the cal_error row |
+
+The layout of the core is in doc/lna_core.png. The pair's sixteen devices and the replica's eight share two point-symmetric rows with dummies at the ends, and the collectors face a middle channel that holds both load resistors.
 
 ## Pins
 
@@ -63,7 +74,9 @@ Two circuit faults are planted in copies by `signoff run`, and both were caught 
 | clk | in | logic | 0.5 MHz clock |
 | vref | in | 0.4 V | reference, 1 kOhm source impedance |
 | rst_n | in | logic | low resets; the search starts when it is high |
-| pd | in | logic | high zeroes the bias |
+| pd | in | logic | high zeroes the bias at once; a pulse during the search restarts it |
+
+`vdda` must be settled before the first strobe, which comes about 21 us after `rst_n` rises at 0.5 MHz. A `pd` pulse of any length during the search restarts it when `pd` falls, and a `pd` after `done` keeps the code.
 
 ## Use
 
@@ -75,34 +88,33 @@ The tests build everything, run the Tcl tests of the measurement scripts and the
 
     make test
 
-`make review` runs the operating-point ratio and settling benches of the design review at typical.
+`make review` runs the operating-point ratio and settling benches of the design review at typical. `make layout` draws the core into build/gds/lna_core.gds, `make picture` renders doc/lna_core.png, `make crossings` runs the shortest benches at the corner crossings recorded in doc/crossings.rst, and `make match` compares the drawn schematics with the netlists of the last revision that wrote them from device lists.
 
-`.ci/run` installs the Debian packages that it uses (tcl, make, patch) and calls `make test` with an empty HOME. The other tools come with the machine image: ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`.
+`.ci/run` installs the Debian packages that it uses (tcl, make, patch) and calls `make test` with an empty HOME. The other tools come with the machine image: ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`.
 
-`signoff` is a required tool. It runs every bench at the tt, ss_cold, ss_hot and ff_cold corners and a fixed-seed mismatch set, and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list.
+`signoff` is a required tool. `make test` runs it on both configurations, `signoff/lna_core.toml` (the drawn core: DRC, LVS and core_nf) and `signoff/pipcal_lna.toml` (every row at tt, ss_cold, ss_hot, ff_cold and ff_hot_high_wcs, and fixed-seed mismatch sets), and fails if either ends in FAIL or ERROR. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
-| cells | leaf descriptions (`.cell`) and the xschem schematics placed from them by `tools/xschem_place.tcl` |
+| cells | the five leaves, drawn in xschem |
+| layout | the Magic script of the core and the KLayout helpers that write its kit cells and picture |
+| crossings | the configuration of the corner crossings |
 | spice | load coil, `lna_analog` and `pipcal_lna` |
 | rtl | `cal_sar`, the search logic |
 | benches | ngspice decks, the shared balun and mixer models, the tone generator and the d_cosim wrapper |
 | scripts | noise figure and S-parameter measurements, run as post scripts of their decks |
 | tests | Tcl tests of the scripts, their cases and the planted faults |
-| signoff | configuration, the copy of the locked limits, and the pending list |
-| doc | design review findings and design failures |
+| signoff | both configurations, the copies of the locked limits, and the pending list |
+| doc | design review findings, design failures, crossing results and the layout picture |
 
-A leaf description is Tcl with three commands: `cell NAME {PORT ...}`, `device NAME SYMBOL {PIN NET ...} {KEY=VALUE ...} {size reason}` and `text {note}`. `tools/xschem_place.tcl` places every device on a grid, labels each pin with its net, writes the size reason beside the device, and gives every MOS its junction areas and perimeters from the PDK's diffusion rule (0.34 um ends, 0.38 um between fingers). The schematics are committed with their descriptions, and `make` places and netlists them again.
+The schematics are the sources. Each device carries its size reason as text beside it, and every MOS its junction areas and perimeters (0.34 um ends, 0.38 um between fingers).
 
 ## Open items
-
-The S11 stretch goal at tt is missed (-9.89 dB against -10 dB). A stretch row gates nothing, and `signoff` refuses a pending row under which nothing fails, so this miss is written here and printed by `signoff run` as a stretch note.
 
 These stand in `signoff/pending` and are printed by CI:
 - the Verilog-A model and its rows (iip3, model_gain) and the model fault
 - the logic's Icarus bench and reset test (logic_bench, logic_reset) and the logic fault
 - the OpenROAD flow of the search logic (flow_routing, flow_setup, flow_hold)
-- the drawn core with DRC, LVS and extraction, and the layout fault
-- the runs at the corner crossings outside CI, and the datasheet
+- the datasheet
