@@ -542,32 +542,26 @@ set riser [list $x [expr {$x + 1.7}]]
 rect m4 {*}[lindex [list $riser] 0 0] [lindex $vb_line 0] [lindex $riser 1] [lindex $pad_y 1]
 cut via4 [expr {[lindex $riser 0] + 0.06}] [expr {[lindex $vb_line 0] + 0.06}] [expr {[lindex $riser 1] - 0.06}] [expr {[lindex $vb_line 1] - 0.06}]
 top_tap {*}$riser {*}$pad_y [expr {$mim_y + 3.0}] 1
+# Resistor under the decoupling row, its upper head tapped to the plate above
+proc under_plate {key name size x} {
+    global cell pad_y mim_y
+    set y [expr {[lindex $pad_y 0] - [lindex $size 1] - 0.43}]
+    place $cell($key) $name $x $y
+    lassign [heads rppd $size $x $y] low high
+    lassign $high x1 x2 y1 y2
+    set tap [list [expr {$x1 + 2.0}] [expr {$x1 + 3.7}]]
+    stack 1 3 [lindex $tap 0] $y1 [lindex $tap 1] [lindex $pad_y 1]
+    cut via3 [expr {[lindex $tap 0] + 0.06}] [expr {[lindex $pad_y 0] + 0.06}] [expr {[lindex $tap 1] - 0.06}] [expr {[lindex $pad_y 1] - 0.06}]
+    top_tap {*}$tap {*}$pad_y [expr {$mim_y + 3.0}] 1
+    return [list $low $high]
+}
+
 # SUPPLY DROP
-lassign $rdrop_size width length
-set x [lindex $mim_plate(cload) 0]
-set y [expr {[lindex $pad_y 0] - $length - 0.43}]
-place $cell(rdrop) RDROP $x $y
-lassign [heads rppd $rdrop_size $x $y] low high
-set rdrop_low $low
-lassign $high x1 x2 y1 y2
-set tap [list [expr {$x1 + 2.0}] [expr {$x1 + 3.7}]]
-stack 1 3 [lindex $tap 0] $y1 [lindex $tap 1] [lindex $pad_y 1]
-cut via3 [expr {[lindex $tap 0] + 0.06}] [expr {[lindex $pad_y 0] + 0.06}] [expr {[lindex $tap 1] - 0.06}] [expr {[lindex $pad_y 1] - 0.06}]
-top_tap {*}$tap {*}$pad_y [expr {$mim_y + 3.0}] 1
-set vload_head $high
+lassign [under_plate rdrop RDROP $rdrop_size [lindex $mim_plate(cload) 0]] rdrop_low vload_head
 
 # CENTRE TAP
-lassign $rct_size width length
-set x [expr {[lindex $mim_plate(cct) 1] - $width - 1.0}]
-set y [expr {[lindex $pad_y 0] - $length - 0.43}]
-place $cell(rct) RCT $x $y
-lassign [heads rppd $rct_size $x $y] low high
-set rct_high $high
-lassign $high x1 x2 y1 y2
-set tap [list [expr {$x1 + 2.0}] [expr {$x1 + 3.7}]]
-stack 1 3 [lindex $tap 0] $y1 [lindex $tap 1] [lindex $pad_y 1]
-cut via3 [expr {[lindex $tap 0] + 0.06}] [expr {[lindex $pad_y 0] + 0.06}] [expr {[lindex $tap 1] - 0.06}] [expr {[lindex $pad_y 1] - 0.06}]
-top_tap {*}$tap {*}$pad_y [expr {$mim_y + 3.0}] 1
+set x [expr {[lindex $mim_plate(cct) 1] - [lindex $rct_size 0] - 1.0}]
+lassign [under_plate rct RCT $rct_size $x] low rct_high
 lassign $low x1 x2 y1 y2
 rect m1 $x1 $y1 [expr {-$ring_inner}] $y2
 
