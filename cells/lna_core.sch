@@ -270,7 +270,7 @@ w=9.8u
 l=9.8u
 model=cap_cmim
 spiceprefix=X}
-T {145 fF: with the 15 fF of emitter-to-emitter wiring, sets the match} 1700 -320 0 0 0.2 0.2 {}
+T {145 fF: with the drawn emitter wiring, about 10 fF across, sets the match} 1700 -320 0 0 0.2 0.2 {}
 
 T {BASE BIAS} 1720 -800 0 0 0.4 0.4 {}
 N 1320 -720 1420 -720 {lab=vb}
@@ -360,7 +360,7 @@ b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {40 ohm: 0.12 V at 3 mA} 300 150 0 0 0.2 0.2 {}
+T {40 ohm: 0.13 V at 3.3 mA} 300 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 60 0 0 {name=CCT
 w=25.8u
 l=25.8u
