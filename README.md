@@ -47,7 +47,7 @@ The core (`lna_core`) is drawn, and every row of `signoff/pipcal_lna.toml` simul
 | cm_stability (own row) | <= 5 % | cm_kick | 0.47 % | 1.30 % (ss_hot) | 1.54 % (ss_hot) |
 | core_nf (`signoff/lna_core.toml`) | <= 5 dB | core_noise | 3.71 dB | 4.82 dB (ss_hot) | |
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open. The whole of `.ci/run` took 144 s of wall time on the 8-core machine in the last run (160 s in the one before), and one `top` run takes 16 s of CPU and about 8500 time steps.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open. The whole of `.ci/run` took 156 s of wall time on the 8-core machine in the last run (144 s and 160 s in the two before), and one `top` run takes 16 s of CPU and about 8500 time steps.
 
 The margins are thin where the calibrated current is lowest and highest: 0.17 dB of NF at ss_hot and 0.29 dB of S11 at ff_cold. The calibrated current follows 1/R(rsil), so gm spreads about 3:1 over the corners, and doc/failures.rst records three attempts to gain margin on both rows at once. C_in is tuned with the core's emitter wiring counted, so the bare schematic, which has no wire loads, misses S11 at ff_cold by 0.12 dB. The extraction has no wire resistance, and lead resistance in the emitters and bases would cost NF (row E1 of doc/design_review.rst). The S11 stretch goal at tt is missed by 0.52 dB. A stretch row gates nothing, so signoff prints it as a note.
 
