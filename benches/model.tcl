@@ -1,0 +1,258 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [info script]] .. scripts rfdata.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set, so there is no run folder"
+    }
+}
+set run $::env(SIGNOFF_DIR)
+set f0 27e9
+set omega0 [expr {2 * acos(-1) * $f0}]
+
+# DECKS
+# Every deck runs in the run folder. Its includes resolve through the
+# source path that signoff's start-up file gives ngspice.
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc run_deck {name title lines template {outputs {}}} {
+    foreach output $outputs {
+        file delete [file join $::run $output]
+    }
+    set deck [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    lappend deck {*}$lines [read_text benches/model/$template]
+    write_text [file join $::run $name.sp] "[join $deck \n]\n"
+    set log [file join $::run $name.log]
+    if {[catch {exec sh -c "cd '$::run' && ngspice -b $name.sp > $name.log 2>&1"} message]} {
+        fail "ngspice stopped on $name.sp ($message), see $log"
+    }
+    foreach line [split [read_text $log] \n] {
+        if {[regexp -nocase {^\s*(error|.*\maborted\M|.*\mtimestep too small\M)} $line]} {
+            fail "$name.sp: $line"
+        }
+    }
+}
+
+proc read_words {path key count} {
+    if {![file readable $path]} {
+        fail "no $path"
+    }
+    set words [regexp -all -inline {\S+} [read_text $path]]
+    if {[lindex $words 0] ne $key || [llength $words] != $count + 1} {
+        fail "$path does not hold '$key' and $count numbers"
+    }
+    set values [lrange $words 1 end]
+    foreach value $values {
+        if {![is_number $value]} {
+            fail "$path: '$value' is not a number"
+        }
+    }
+    return $values
+}
+
+# Columns of a wrdata file without the repeated frequency columns.
+proc read_columns {path count} {
+    set result {}
+    foreach row [read_rows $path [expr {2 * $count}]] {
+        set values [list [lindex $row 0]]
+        for {set i 1} {$i < 2 * $count} {incr i 2} {
+            lappend values [lindex $row $i]
+        }
+        lappend result $values
+    }
+    return $result
+}
+
+proc row_at {rows frequency} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $frequency) < 1e-6 * $frequency} {
+            return $row
+        }
+    }
+    fail "no data row at $frequency Hz"
+}
+
+set transistor_lines {
+    ".include spice/lna_analog.spice"
+    ".include benches/bench_models.spice"
+    ".include benches/rf_fixture.spice"
+}
+set model_lines [list ".include benches/bench_models.spice"]
+
+# TRANSISTOR BLOCK RUNS
+run_deck transistor_small "pipcal-lna model extraction: gain, admittances and input noise" \
+    $transistor_lines transistor_small.spice {bias.txt forward.dat reverse.dat noise_short.dat noise_resistive.dat noise_reactive.dat noise_open.dat}
+run_deck transistor_tone "pipcal-lna model extraction: 27 GHz tone at two levels" \
+    $transistor_lines transistor_tone.spice {small_tone.txt large_tone.txt}
+
+set output_bias [lindex [read_words [file join $run bias.txt] output_bias 1] 0]
+set forward [read_columns [file join $run forward.dat] 6]
+set reverse [read_columns [file join $run reverse.dat] 4]
+lassign [row_at $forward $f0] - gain_re gain_im y11_re y11_im y21_re y21_im
+lassign [row_at $reverse $f0] - y12_re y12_im y22_re y22_im
+set transistor_gain_db [expr {20 * log10(hypot($gain_re, $gain_im))}]
+
+foreach condition {short resistive reactive open} {
+    set rows [read_rows [file join $run noise_$condition.dat] 2]
+    set noise($condition) [expr {[lindex $rows 0 1] ** 2}]
+}
+set small_gain [read_words [file join $run small_tone.txt] small_tone 1]
+set large_gain [read_words [file join $run large_tone.txt] large_tone 1]
+set compression [expr {1 - $large_gain / $small_gain}]
+
+# OUTPUT ADMITTANCE
+# Y22 is a floating G and C beside the series R-L of both load branches. The
+# G and C take Y22 exactly at 27 GHz, and R and L are found on a narrowing
+# grid against the other frequencies.
+proc load_admittance {resistance inductance frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set re [expr {2 * $resistance}]
+    set im [expr {2 * $omega * $inductance}]
+    set magnitude [expr {$re * $re + $im * $im}]
+    list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]
+}
+
+proc output_misfit {resistance inductance} {
+    global reverse f0 omega0 y22_re y22_im
+    lassign [load_admittance $resistance $inductance $f0] load_re load_im
+    set conductance [expr {$y22_re - $load_re}]
+    set capacitance [expr {($y22_im - $load_im) / $omega0}]
+    set sum 0.0
+    foreach row $reverse {
+        lassign $row frequency - - re im
+        lassign [load_admittance $resistance $inductance $frequency] load_re load_im
+        set omega [expr {2 * acos(-1) * $frequency}]
+        set sum [expr {$sum + ($re - $conductance - $load_re) ** 2 + ($im - $omega * $capacitance - $load_im) ** 2}]
+    }
+    list $sum $conductance $capacitance
+}
+
+set best_resistance 20.0
+set best_inductance 1e-9
+set resistance_span 20.0
+set inductance_span 1e-9
+for {set pass 0} {$pass < 6} {incr pass} {
+    set best Inf
+    set centre_resistance $best_resistance
+    set centre_inductance $best_inductance
+    for {set i -10} {$i <= 10} {incr i} {
+        set resistance [expr {$centre_resistance + $i * $resistance_span / 10.0}]
+        if {$resistance < 0} continue
+        for {set j -10} {$j <= 10} {incr j} {
+            set inductance [expr {$centre_inductance + $j * $inductance_span / 10.0}]
+            if {$inductance <= 0} continue
+            set misfit [lindex [output_misfit $resistance $inductance] 0]
+            if {$misfit < $best} {
+                set best $misfit
+                set best_resistance $resistance
+                set best_inductance $inductance
+            }
+        }
+    }
+    set resistance_span [expr {$resistance_span / 4.0}]
+    set inductance_span [expr {$inductance_span / 4.0}]
+}
+lassign [output_misfit $best_resistance $best_inductance] - output_conductance output_capacitance
+
+# INPUT NOISE
+# v^2 = en^2 + |Zs|^2 in^2 + 2 en^2 Re(Zs Ycor) for a source of impedance Zs.
+set source_resistance 50.0
+set source_reactance [expr {$omega0 * 0.29473e-9}]
+set noise_voltage $noise(short)
+set noise_current_total $noise(open)
+set correlation_conductance [expr {($noise(resistive) - $noise_voltage - $source_resistance ** 2 * $noise_current_total) / (2 * $source_resistance * $noise_voltage)}]
+set correlation_susceptance [expr {-($noise(reactive) - $noise_voltage - $source_reactance ** 2 * $noise_current_total) / (2 * $source_reactance * $noise_voltage)}]
+set noise_current [expr {$noise_current_total - ($correlation_conductance ** 2 + $correlation_susceptance ** 2) * $noise_voltage}]
+if {$noise_current < 0} {
+    fail "the noise correlation exceeds one (uncorrelated current $noise_current A^2/Hz)"
+}
+
+# MODEL CARD
+proc model_card {cubic} {
+    global y11_re y11_im y12_re y12_im y21_re y21_im omega0
+    global output_conductance output_capacitance best_resistance best_inductance output_bias
+    global noise_voltage noise_current correlation_conductance correlation_susceptance
+    set parameters [list \
+        input_conductance $y11_re input_capacitance [expr {$y11_im / $omega0}] \
+        reverse_conductance $y12_re reverse_capacitance [expr {$y12_im / $omega0}] \
+        transconductance $y21_re transcapacitance [expr {$y21_im / $omega0}] cubic $cubic \
+        output_conductance $output_conductance output_capacitance $output_capacitance \
+        load_resistance $best_resistance load_inductance $best_inductance output_bias $output_bias \
+        noise_voltage $noise_voltage noise_current $noise_current \
+        correlation_conductance $correlation_conductance \
+        correlation_capacitance [expr {$correlation_susceptance / $omega0}]]
+    set card ".model lna_model pipcal_lna"
+    foreach {name value} $parameters {
+        append card "\n+ $name=[format %.6g $value]"
+    }
+    return $card
+}
+
+# THIRD-ORDER TERM
+# The cubic coefficient is fitted so that the model compresses between the two
+# tone levels as the transistors did. Compression is close to linear in it.
+proc model_compression {cubic} {
+    run_deck model_tone "pipcal-lna model: 27 GHz tone at two levels" \
+        [list {*}$::model_lines [model_card $cubic]] model_tone.spice {small_tone.txt large_tone.txt}
+    set small [read_words [file join $::run small_tone.txt] small_tone 1]
+    set large [read_words [file join $::run large_tone.txt] large_tone 1]
+    expr {1 - $large / $small}
+}
+
+set cubic_low 0.0
+set compression_low [model_compression $cubic_low]
+set cubic_high 1.0
+set compression_high [model_compression $cubic_high]
+for {set step 0} {$step < 6} {incr step} {
+    if {$compression_high == $compression_low} {
+        fail "the model's compression does not follow its cubic term"
+    }
+    set cubic [expr {$cubic_low + ($compression - $compression_low) * ($cubic_high - $cubic_low) / ($compression_high - $compression_low)}]
+    set compression_model [model_compression $cubic]
+    set cubic_low $cubic_high
+    set compression_low $compression_high
+    set cubic_high $cubic
+    set compression_high $compression_model
+    if {abs($compression_model - $compression) <= 0.01 * abs($compression) + 1e-5} {
+        break
+    }
+}
+if {abs($compression_model - $compression) > 0.01 * abs($compression) + 1e-5} {
+    fail "the cubic term did not converge (model $compression_model, transistors $compression)"
+}
+set card [model_card $cubic]
+write_text [file join $run model.params] "$card\n"
+
+# MODEL RUNS
+run_deck model_small "pipcal-lna model: gain and noise" [list {*}$model_lines $card] model_small.spice {model_gain.dat model_noise.dat}
+run_deck model_two_tone "pipcal-lna model: two tones about 27 GHz" [list {*}$model_lines $card] model_two_tone.spice two_tone.txt
+
+set model_row [row_at [read_columns [file join $run model_gain.dat] 2] $f0]
+set model_gain_db [expr {20 * log10(hypot([lindex $model_row 1], [lindex $model_row 2]))}]
+
+lassign [read_words [file join $run two_tone.txt] two_tone 4] lower upper lower_im3 upper_im3
+set fundamental [expr {($lower + $upper) / 2}]
+set product [expr {($lower_im3 + $upper_im3) / 2}]
+if {$product <= 1e-6 * $fundamental} {
+    fail "the third-order products are below the transient's resolution"
+}
+set tone_dbm -20.0
+set iip3 [expr {$tone_dbm + 10 * log10($fundamental / $product)}]
+
+# FIGURES
+puts [format "transistor_gain_db = %.4f" $transistor_gain_db]
+puts [format "model_gain_db = %.4f" $model_gain_db]
+puts [format "gain_error_db = %.4f" [expr {abs($model_gain_db - $transistor_gain_db)}]]
+puts [format "compression_db = %.4f" [expr {-20 * log10(1 - $compression)}]]
+puts [format "iip3_dbm = %.3f" $iip3]
