@@ -17,36 +17,50 @@ module cal_sar (
 
     typedef enum logic [1:0] {IDLE, SEARCH, FINISH, HOLD} state_t;
 
+    // state, code, bit_index, count, strobe and done at reset and restart
+    localparam logic [15:0] START = {IDLE, START_CODE, 3'd4, 4'd0, 1'b0, 1'b0};
+
     state_t     state;
     logic [2:0] bit_index;
     logic [3:0] count;
+    logic [1:0] reset_sync;
+    logic       run;        // reset released, in step with clk
     logic       pd_seen;
-    logic       armed;      // low until the first edge after reset
     logic [1:0] pd_sync;
     logic       restart;
+
+    // RESET SYNCHRONISER
+    // Reset is asserted at once and released two edges later in step with clk.
+    // Synthesis recodes the state one-hot, so a raw release that reached the
+    // IDLE and SEARCH flops on different edges could leave no state set.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign run = reset_sync[1];
 
     // POWER-DOWN CAPTURE
     // pd zeroes the bias at once, and pd_seen is set asynchronously to catch a
     // pulse that falls between two clock edges. It is cleared only after the
     // first synchroniser flop has taken it, to avoid losing a pulse.
     // A flop with both an asynchronous set and reset does not map onto the
-    // kit's plain flops, which is why pd_seen has no reset. It is masked and
-    // cleared until armed rises.
+    // kit's plain flops, which is why pd_seen has no reset. It is cleared on
+    // every edge until run rises.
     always_ff @(posedge clk or posedge pd) begin
         if (pd)
             pd_seen <= 1'b1;
-        else if (!armed || pd_sync[0])
+        else if (!run || pd_sync[0])
             pd_seen <= 1'b0;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            armed   <= 1'b0;
+    always_ff @(posedge clk or negedge run) begin
+        if (!run)
             pd_sync <= 2'b00;
-        end else begin
-            armed   <= 1'b1;
-            pd_sync <= {pd_sync[0], pd_seen && armed};
-        end
+        else
+            pd_sync <= {pd_sync[0], pd_seen};
     end
 
     // The held code ignores pd. FINISH also takes the first synchroniser flop,
@@ -55,22 +69,12 @@ module cal_sar (
     assign restart = state != HOLD && (pd_sync[1] || (state == FINISH && pd_sync[0]));
 
     // SEARCH
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state     <= IDLE;
-            code      <= START_CODE;
-            bit_index <= 3'd4;
-            count     <= 4'd0;
-            strobe    <= 1'b0;
-            done      <= 1'b0;
-        end else if (restart) begin
-            state     <= IDLE;
-            code      <= START_CODE;
-            bit_index <= 3'd4;
-            count     <= 4'd0;
-            strobe    <= 1'b0;
-            done      <= 1'b0;
-        end else begin
+    always_ff @(posedge clk or negedge run) begin
+        if (!run)
+            {state, code, bit_index, count, strobe, done} <= START;
+        else if (restart)
+            {state, code, bit_index, count, strobe, done} <= START;
+        else begin
             case (state)
                 IDLE: state <= SEARCH;
 
