@@ -4,7 +4,7 @@
 set frequency 27e9
 set points 25
 set periods 16
-set start 140e-6
+set start 144e-6
 set amplitude 0.02
 
 set step [expr {1.0 / ($frequency * $points)}]

@@ -7,7 +7,7 @@ vpd pd_source 0 0
 .include benches/tone.spice
 
 .control
-tran 1u 140.0006u
+tran 1u 144.0006u
 .endc
 
 .include benches/top_common.spice
@@ -21,10 +21,10 @@ let output_cos = output * cos(omega * time)
 let output_sin = output * sin(omega * time)
 let emf_cos = v(emf) * cos(omega * time)
 let emf_sin = v(emf) * sin(omega * time)
-meas tran out_c integ output_cos from=140.0002962963u to=140.0005925926u
-meas tran out_s integ output_sin from=140.0002962963u to=140.0005925926u
-meas tran emf_c integ emf_cos from=140.0002962963u to=140.0005925926u
-meas tran emf_s integ emf_sin from=140.0002962963u to=140.0005925926u
+meas tran out_c integ output_cos from=144.0002962963u to=144.0005925926u
+meas tran out_s integ output_sin from=144.0002962963u to=144.0005925926u
+meas tran emf_c integ emf_cos from=144.0002962963u to=144.0005925926u
+meas tran emf_s integ emf_sin from=144.0002962963u to=144.0005925926u
 let gain_tran_db = 20 * log10(2 * sqrt(out_c^2 + out_s^2) / sqrt(emf_c^2 + emf_s^2))
 print gain_tran_db
 .endc

@@ -3,7 +3,7 @@ pipcal-lna whole circuit: calibration with a pd pulse ahead of the first strobe
 * POWER-DOWN AND PORT
 * The pulse falls between two clock edges, just before the strobe of the MSB,
 * and the restarted search needs about 30 us more than the normal one.
-vpd pd_source 0 pwl(0 0 26.3u 0 26.302u {vdd_logic} 26.8u {vdd_logic} 26.802u 0)
+vpd pd_source 0 pwl(0 0 30.3u 0 30.302u {vdd_logic} 30.8u {vdd_logic} 30.802u 0)
 vport emf 0 0
 
 .control
