@@ -123,3 +123,9 @@ test: all
 
 clean:
 	rm -rf build
+
+# LOGIC BENCH AND FLOW
+# Icarus testbench of cal_sar, and the stock OpenROAD flow of it in build/flow.
+.PHONY: logic
+logic:
+	tclsh benches/logic.tcl
