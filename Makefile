@@ -126,6 +126,14 @@ clean:
 
 # LOGIC BENCH AND FLOW
 # Icarus testbench of cal_sar, and the stock OpenROAD flow of it in build/flow.
-.PHONY: logic
+FLOW_GDS := build/flow/results/ihp-sg13g2/cal_sar/base/6_final.gds
+
+.PHONY: logic flow flow_picture
 logic:
 	tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/flow.tcl
+
+flow_picture: flow
+	$(PYTHON_EXE) layout/picture.py $(FLOW_GDS) doc/cal_sar_routed.png
