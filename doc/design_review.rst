@@ -29,7 +29,7 @@ Findings
      - The search keeps the largest code with vsense <= vref, so the error is one-sided by up to 1 LSB.
      - blocking
      - The half unit is off during the search and switched in by ``done``.
-     - ``top`` bench: cal_error 0.33 % at tt. The vref step across one LSB (outside CI) has not been run yet, and the logic bench is not built yet.
+     - ``top`` bench: cal_error 0.33 % at tt. The vref step across one LSB (outside CI) has not been run yet. The ``logic`` bench holds the modelled DAC current within half a unit of the threshold at every half-unit step from 24 to 55.5 units.
    * - R4
      - The replica error was understated (area draw also scales r_e, doubled base drop, no balun DC resistance, kickback on vsense). The total came to 6.6-7.1 %.
      - blocking
@@ -63,8 +63,8 @@ Findings
    * - R10
      - The boost is 2 Cc/(Cc + C_pi), and the plan counted 54 cycles for 55.
      - minor
-     - The budgets use the exact form, and the search takes 57 cycles.
-     - ``ac`` and ``noise`` benches; ``top`` bench: cal_cycles 57 at tt.
+     - The budgets use the exact form, and the search takes 57 cycles, 59 with the reset synchroniser of L1.
+     - ``ac`` and ``noise`` benches; ``top`` bench: cal_cycles 57 at tt, and 59 after L1.
    * - C1
      - An uncascoded PMOS mirror cannot hold the replica and sense outputs to 0.5 %, because their drains sit about 0.65 V apart and the Early voltage at short L is under 10 V.
      - blocking
@@ -99,17 +99,22 @@ The landed circuit was reviewed by reading its netlists and benches and by short
      - A ``pd`` pulse between two clock edges held code 16 in place of 12 (10.7 % at tt).
      - major
      - ``pd`` sets a flop directly, and a two-flop synchroniser restarts the search.
-     - ``top_pd`` bench and the row ``pd_pulse`` at every corner: the same code as ``top`` at every corner and crossing, in 71 cycles. With the old logic the bench held code 16 (10.7 %).
+     - ``top_pd`` bench and the row ``pd_pulse`` at every corner: the same code as ``top`` at every corner and crossing, in 71 cycles (73 at tt after L1). With the old logic the bench held code 16 (10.7 %).
    * - D4
      - An unsynchronised ``pd`` edge at the FINISH edge could split the state and code flops and leave HOLD with ``done`` low.
      - minor
      - ``pd`` reaches the state machine only through the synchroniser, HOLD is entered at the edge that sets ``done`` and keeps it high, and FINISH also takes the first synchroniser flop.
-     - A scratch Icarus sweep of 5780 ``pd`` pulses and edges over the whole search found no case with ``done`` low in HOLD (not committed). The logic's own bench is not built yet.
+     - A scratch Icarus sweep of 5780 ``pd`` pulses and edges over the whole search found no case with ``done`` low in HOLD (not committed). The ``logic`` bench now moves the ``pd`` edge in 25 ns steps from the period before the LSB strobe to the first period of HOLD, edges included, in 3210 runs, and finds no failure (RTL, ``signoff sim``).
    * - D5
      - The leaves were written by a schematic writer from device lists.
      - style
      - The five schematics are drawn in xschem and are the sources. The writer and the lists are gone.
      - ``make match``: netgen matched each old netlist against the drawn one.
+   * - L1
+     - ``rst_n`` was released straight into every flop. Synthesis recodes the state one-hot (four state flops in the flow's netlist), so a release that the IDLE and SEARCH flops take on different edges leaves no state bit set, or two.
+     - major
+     - A two-flop reset synchroniser, asserted at once and released on the second edge, resets every other flop and replaces ``armed``. The search takes 59 cycles. The tone of ``top`` and the pulse of ``top_pd`` start 4 us later to keep their windows.
+     - ``logic`` bench (RTL, ``signoff sim``): no failure and no unknown output over 112 reset releases during a run, from 100 ns before to 100 ns after an edge. ``top`` at tt (schematic): code 12, cal_cycles 59, cal_error 0.079 %. A release that reaches the flops on different edges cannot be shown in RTL. The flow times the synchronised release (recovery and removal) at both corners.
 
 Review of the changed plan
 --------------------------
