@@ -123,3 +123,52 @@ test: all
 
 clean:
 	rm -rf build
+
+# REVIEW RUNS
+# Outside CI, recorded in the design review findings (R3 and R8). vref drives the
+# V-to-I converter and the comparator alike, so a vref step cannot move the
+# code. The temperature step moves R(rppd) / R(rsil) by about 0.29 %/K and
+# walks the code across its LSB.
+VREF_STEPS := 0.394,0.395,0.396,0.397,0.398,0.399,0.400,0.401,0.402,0.403,0.404,0.405,0.406
+TEMP_STEPS := 18,19,20,21,22,23,24,25,26,27,28,29,30,31,32,33,34,35,36
+
+.PHONY: vref_step tone_gain plots
+
+vref_step: all
+	signoff sim $(CONFIG) top --corner tt --samples 0 -j 3 --at vref_level=$(VREF_STEPS) \
+		--out build/signoff/vref_step
+	signoff sim $(CONFIG) top --corner tt --samples 0 -j 3 --at temp=$(TEMP_STEPS) \
+		--out build/signoff/temp_step
+
+tone_gain: all
+	signoff sim $(CONFIG) top --corner tt --samples 0 --out build/signoff/tone_gain/top
+	signoff sim plots/plots.toml rf_sweep --corner tt --samples 0 --out build/signoff/tone_gain/ac
+
+# DATASHEET PLOTS
+# gnuplot comes from Debian's gnuplot-nox, installed here when it is missing.
+# The RF curves come from plot-only decks, so the rows keep their own sweeps.
+PLOTS := build/signoff/plots
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_high_wcs
+PLOT_PNGS := doc/gain.png doc/nf.png doc/s11.png doc/stability.png doc/calibration.png
+
+plots: all
+	command -v gnuplot >/dev/null || { apt-get update -qq && \
+		apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null; }
+	signoff sim plots/plots.toml rf_sweep sparam --corner $$(echo $(PLOT_CORNERS) | tr ' ' ,) --samples 0 -j 3 \
+		--out $(PLOTS)/rf
+	signoff sim plots/plots.toml top --corner tt --samples 0 --out $(PLOTS)/top
+	@for corner in $(PLOT_CORNERS); do \
+		for data in rf_sweep/$$corner/gain.dat rf_sweep/$$corner/nf.dat sparam/$$corner/sparam.dat; do \
+			test -s $(PLOTS)/rf/spec/$$data || { echo "plots: no $(PLOTS)/rf/spec/$$data" >&2; exit 1; }; \
+		done; \
+		tclsh scripts/sparam_curves.tcl $(PLOTS)/rf/spec/sparam/$$corner/sparam.dat \
+			$(PLOTS)/rf/spec/sparam/$$corner/stability.dat || exit 1; \
+	done
+	test -s $(PLOTS)/top/spec/top/tt/calibration.dat
+	rm -f $(PLOT_PNGS)
+	gnuplot -e "rf='$(PLOTS)/rf/spec'; top='$(PLOTS)/top/spec/top/tt'" plots/datasheet.gp
+	@for png in $(PLOT_PNGS); do \
+		size=$$(stat -c %s $$png) || exit 1; \
+		echo "plots: $$png $$size bytes"; \
+		test $$size -lt 100000 || { echo "plots: $$png is over 100 kB" >&2; exit 1; }; \
+	done

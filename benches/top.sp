@@ -27,5 +27,9 @@ meas tran emf_c integ emf_cos from=140.0002962963u to=140.0005925926u
 meas tran emf_s integ emf_sin from=140.0002962963u to=140.0005925926u
 let gain_tran_db = 20 * log10(2 * sqrt(out_c^2 + out_s^2) / sqrt(emf_c^2 + emf_s^2))
 print gain_tran_db
+
+* CALIBRATION TRACE
+let code_trace = 16 * (v(xdut.code4) gt threshold) + 8 * (v(xdut.code3) gt threshold) + 4 * (v(xdut.code2) gt threshold) + 2 * (v(xdut.code1) gt threshold) + (v(xdut.code0) gt threshold)
+wrdata calibration.dat v(xdut.xanalog.vsense) v(vref) code_trace v(xdut.half)
 .endc
 .end

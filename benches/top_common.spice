@@ -3,9 +3,10 @@
 .include benches/bench_models.spice
 
 * SUPPLIES AND REFERENCE
+.param vref_level=0.4
 vdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
 vlogic vdd_logic 0 pwl(0 0 0.5u 0 2.5u {vdd_logic})
-vref vref_source 0 pwl(0 0 0.5u 0 2.5u 0.4)
+vref vref_source 0 pwl(0 0 0.5u 0 2.5u {vref_level})
 rref vref_source vref 1k
 
 * CLOCK, RESET AND POWER-DOWN
@@ -61,8 +62,9 @@ meas tran sense_current avg @n.xdut.xanalog.xmirror.xrsense1.nr1[ibody] from=$&s
 meas tran sense_voltage avg v(xdut.xanalog.vsense) from=$&settled to=$&held
 meas tran reference avg v(vref) from=$&settled to=$&held
 let sense_resistance = sense_voltage / abs(sense_current)
-let cal_error_pct = 100 * abs(abs(core_current) / (8 * reference / sense_resistance) - 1)
-print sense_resistance cal_error_pct
+let cal_offset_pct = 100 * (abs(core_current) / (8 * reference / sense_resistance) - 1)
+let cal_error_pct = abs(cal_offset_pct)
+print sense_resistance cal_offset_pct cal_error_pct
 
 * POWER
 let supply_power = -v(vdda) * i(vdda) - v(vdd_logic) * i(vlogic)

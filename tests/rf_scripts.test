@@ -147,4 +147,27 @@ test sparam-garbled {a row with a missing column fails} -body {
     run_script sparam.tcl [write_rows cut.dat {"1e9 0.1 0 1e9 0.5 0 1e9 0.5 0 1e9 0.1 0" "2e9 0.1 0 2e9 0.5 0 2e9 0.5 0 2e9 0.1"}]
 } -match glob -result {1 *line 2 has 11 columns*}
 
+test sparam-curves-pad {every row of the curves gives the pad's S11, mu and mu'} -body {
+    set run [simulate pad_forward.sp curves]
+    set curves [file join $work curves.dat]
+    run_script sparam_curves.tcl [file join $run sparam.dat] $curves
+    lassign [pad_stability 10 100 20 50 100] s11 mu mu_prime
+    set handle [open $curves]
+    set rows [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+    set misses 0
+    foreach row $rows {
+        lassign $row frequency row_s11 row_mu row_mu_prime
+        if {![close_to $row_s11 $s11 1e-3] || ![close_to $row_mu $mu 1e-4] || ![close_to $row_mu_prime $mu_prime 1e-4]} {
+            incr misses
+        }
+    }
+    list [expr {[llength $rows] > 10}] $misses
+} -result {1 0}
+
+test sparam-curves-missing {a missing file fails and writes no curves} -body {
+    set curves [file join $work absent_curves.dat]
+    list [run_script sparam_curves.tcl [file join $work absent.dat] $curves] [file exists $curves]
+} -match glob -result {{1 *no data file*} 0}
+
 cleanupTests
