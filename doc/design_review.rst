@@ -29,7 +29,7 @@ Findings
      - The search keeps the largest code with vsense <= vref, so the error is one-sided by up to 1 LSB.
      - blocking
      - The half unit is off during the search and switched in by ``done``.
-     - ``top`` bench: cal_error 0.33 % at tt. The vref step across one LSB (outside CI) has not been run yet, and the logic bench is not built yet.
+     - ``top`` bench on the extracted core (``make vref_step``, outside CI): code 12 at every vref from 0.394 to 0.406 V, and across a temperature step the error stays within -1.41 % and +0.89 % while the code walks from 13 to 11 (see Runs). The logic bench is not built yet.
    * - R4
      - The replica error was understated (area draw also scales r_e, doubled base drop, no balun DC resistance, kickback on vsense). The total came to 6.6-7.1 %.
      - blocking
@@ -54,7 +54,7 @@ Findings
      - A transient resolving the tone over the whole search needs about 2e7 steps.
      - major
      - The tone is a PWL of 25 points a period for 16 periods after ``done``, written by ``benches/tone.tcl``.
-     - ``top`` bench at tt: 8558 steps and 15 s of CPU. Before the balun correction the tone gain was 19.9 dB against 19.8 dB from a scratch AC run at the same code. It is now 19.4 dB, and the AC comparison has not been repeated.
+     - ``top`` bench at tt: 8486 steps and 15 s of CPU. ``make tone_gain`` on the extracted core at code 12: tone gain 17.43 dB against 17.40 dB from AC at 27 GHz, 0.03 dB apart (see Runs).
    * - R9
      - With the bias off, VCE equals ``vdda``.
      - minor
@@ -70,6 +70,37 @@ Findings
      - blocking
      - A PMOS cascode on the sense output only. Its gate comes from a diode hung from ``vb`` at the cascode's current density, fed by a tap of the DAC current that is returned to ``vb``.
      - Scratch operating points of ``bias_mirror``: sense error -6.3 % without and -0.07 % with the cascode at tt, -11.3 % and -0.45 % at 1.35 V and -40 C. The planted fault ``sense_uncascoded`` takes the cascode out, and the cal_error row catches it in CI. A run of the fault on the drawn schematics gave 7.88 % at tt and 12.57 % at ss_cold.
+
+Runs
+----
+
+These runs were made on 2026-12-22 with ``signoff sim`` at the typical corner. The core is its extracted layout and the other leaves are their schematics.
+
+R3, centring of the half unit (``make vref_step``, ``top`` bench)
+   ``vref`` feeds both the V-to-I converter and the comparator, so the search compares R_ref with R_s and a step of ``vref`` cannot move the code. From 0.394 to 0.406 V in 1 mV steps the code stayed at 12, and the signed error (``cal_offset_pct``) moved from +0.02 % to -0.18 %.
+
+   R_s (rsil) rises by about 0.32 %/K while R_ref (rppd) barely moves, so at a fixed code the signed error rises by about 0.32 %/K, and a temperature step walks the code across its LSB instead. From 18 to 36 C in 1 K steps:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - temperature
+        - code
+        - signed error
+      * - 18-22 C
+        - 13
+        - -0.49 % to +0.84 %
+      * - 23-30 C
+        - 12
+        - -1.38 % to +0.89 %
+      * - 31-36 C
+        - 11
+        - -1.41 % to +0.17 %
+
+   One code step is 2.55 % at code 12 and 2.62 % at code 11. Around each code change the error spans one LSB, and the centre of that span lies between -0.43 % and -0.10 %, so the half unit centres the error to within 0.17 LSB.
+
+R8, tone gain against AC gain (``make tone_gain``)
+   The ``top`` bench gave a tone gain (``gain_tran_db``) of 17.43 dB at code 12. The plot deck ``rf_sweep`` trims with the same DC search as the ``ac`` bench, which also landed on code 12, and gave 17.40 dB at 27 GHz. The two differ by 0.03 dB, so no code had to be forced.
 
 Review of the landed circuit
 ----------------------------
