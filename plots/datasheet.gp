@@ -1,6 +1,7 @@
-# Called by make plots with rf and top set to the run folders of signoff sim.
 corners = "tt ss_cold ss_hot ff_cold ff_hot_high_wcs"
 corner_list = "tt, ss_cold, ss_hot, ff_cold and ff_hot_high_wcs"
+
+# make plots sets rf and top to the run folders of signoff sim.
 curve(bench, corner, name) = sprintf("%s/%s/%s/%s", rf, bench, corner, name)
 
 set terminal pngcairo noenhanced size 640,400 font "sans,9" linewidth 1.2
