@@ -91,15 +91,25 @@ set transistor_lines {
 set model_lines [list ".include benches/bench_models.spice"]
 
 # TRANSISTOR BLOCK RUNS
-run_deck transistor_small "pipcal-lna model extraction: gain, admittances and input noise" \
-    $transistor_lines transistor_small.spice {bias.txt forward.dat reverse.dat noise_short.dat noise_resistive.dat noise_reactive.dat noise_open.dat}
+# Each amplifier is trimmed in its own deck. Four copies in one deck lost
+# their operating point where the pair saturates.
+run_deck transistor_gain "pipcal-lna model extraction: gain and noise in the fixture" \
+    $transistor_lines transistor_gain.spice {bias.txt gain.dat noise.dat}
+run_deck transistor_admittance "pipcal-lna model extraction: admittances" \
+    $transistor_lines transistor_admittance.spice {forward.dat reverse.dat}
+run_deck transistor_noise_series "pipcal-lna model extraction: input noise from a voltage source" \
+    $transistor_lines transistor_noise_series.spice {noise_short.dat noise_resistive.dat noise_reactive.dat}
+run_deck transistor_noise_open "pipcal-lna model extraction: input noise from a current source" \
+    $transistor_lines transistor_noise_open.spice noise_open.dat
 run_deck transistor_tone "pipcal-lna model extraction: 27 GHz tone at two levels" \
-    $transistor_lines transistor_tone.spice {small_tone.txt large_tone.txt}
+    $transistor_lines transistor_tone.spice tone.txt
 
 set output_bias [lindex [read_words [file join $run bias.txt] output_bias 1] 0]
-set forward [read_columns [file join $run forward.dat] 6]
+set gain_rows [read_columns [file join $run gain.dat] 2]
+set forward [read_columns [file join $run forward.dat] 4]
 set reverse [read_columns [file join $run reverse.dat] 4]
-lassign [row_at $forward $f0] - gain_re gain_im y11_re y11_im y21_re y21_im
+lassign [row_at $gain_rows $f0] - gain_re gain_im
+lassign [row_at $forward $f0] - y11_re y11_im y21_re y21_im
 lassign [row_at $reverse $f0] - y12_re y12_im y22_re y22_im
 set transistor_gain_db [expr {20 * log10(hypot($gain_re, $gain_im))}]
 
@@ -107,8 +117,7 @@ foreach condition {short resistive reactive open} {
     set rows [read_rows [file join $run noise_$condition.dat] 2]
     set noise($condition) [expr {[lindex $rows 0 1] ** 2}]
 }
-set small_gain [read_words [file join $run small_tone.txt] small_tone 1]
-set large_gain [read_words [file join $run large_tone.txt] large_tone 1]
+lassign [read_words [file join $run tone.txt] tone 2] small_gain large_gain
 set compression [expr {1 - $large_gain / $small_gain}]
 
 # OUTPUT ADMITTANCE
@@ -204,9 +213,8 @@ proc model_card {cubic} {
 # tone levels as the transistors did. Compression is close to linear in it.
 proc model_compression {cubic} {
     run_deck model_tone "pipcal-lna model: 27 GHz tone at two levels" \
-        [list {*}$::model_lines [model_card $cubic]] model_tone.spice {small_tone.txt large_tone.txt}
-    set small [read_words [file join $::run small_tone.txt] small_tone 1]
-    set large [read_words [file join $::run large_tone.txt] large_tone 1]
+        [list {*}$::model_lines [model_card $cubic]] model_tone.spice tone.txt
+    lassign [read_words [file join $::run tone.txt] tone 2] small large
     expr {1 - $large / $small}
 }
 
@@ -251,6 +259,7 @@ set tone_dbm -20.0
 set iip3 [expr {$tone_dbm + 10 * log10($fundamental / $product)}]
 
 # FIGURES
+puts [format "output_bias_v = %.4f" $output_bias]
 puts [format "transistor_gain_db = %.4f" $transistor_gain_db]
 puts [format "model_gain_db = %.4f" $model_gain_db]
 puts [format "gain_error_db = %.4f" [expr {abs($model_gain_db - $transistor_gain_db)}]]

@@ -1,6 +1,11 @@
 * PORT, BALUN AND MIXER
-* The amplitudes are EMF peaks for -40 dBm and -15 dBm of available power.
-vport emf 0 dc 0 sin(0 6.3246e-3 27e9)
+* The EMF steps from -40 dBm to -15 dBm of available power after 32 periods,
+* in phase, because a second transient after alter lost its operating point
+* at ss_hot. The dummies of the core have every terminal on vss, and rshunt
+* keeps their inner nodes defined at the transient's operating point.
+.option rshunt=1e12
+vport emf step 0 sin(0 6.3246e-3 27e9)
+vstep step 0 0 sin(0 0.10614 27e9 1.185185n)
 rport emf pin 50
 xbalun pin 0 rf_inp rf_inn rf_ct balun
 xmixer rf_outp rf_outn 0 mixer_load
@@ -11,13 +16,8 @@ xmixer rf_outp rf_outn 0 mixer_load
 .include benches/trim.ctl
 
 * TONES
-* 32 periods, of which the last 16 are taken.
-tran 0.5p 1.185185n
-.include benches/model/fundamental.ctl
-echo "small_tone $&fundamental_gain" > small_tone.txt
-alter @vport[sin] = [ 0 0.11247 27e9 ]
-tran 0.5p 1.185185n
-.include benches/model/fundamental.ctl
-echo "large_tone $&fundamental_gain" > large_tone.txt
+* Each level runs 32 periods, of which the last 16 are taken.
+tran 0.5p 2.37037n
+.include benches/model/tone_levels.ctl
 .endc
 .end
