@@ -4,9 +4,9 @@ NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/pipcal_lna.toml
 
-.PHONY: all netlists rtl layout picture main review crossings test match clean
+.PHONY: all netlists rtl layout model picture main review crossings test match clean
 
-all: netlists rtl layout benches/tone.spice
+all: netlists rtl layout model benches/tone.spice
 
 # NETLISTS
 # The xschem schematics in cells/ are the sources; only their netlists are built.
@@ -17,6 +17,14 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	test -s $@
+
+# MODEL
+# OpenVAF compiles the Verilog-A model for the model bench.
+model: build/model/pipcal_lna.osdi
+
+build/model/pipcal_lna.osdi: model/pipcal_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # TOP BENCH TONE
 benches/tone.spice: benches/tone.tcl
