@@ -194,3 +194,23 @@ plots: all
 		echo "plots: $$png $$size bytes"; \
 		test $$size -lt 100000 || { echo "plots: $$png is over 100 kB" >&2; exit 1; }; \
 	done
+
+# MODEL RECORDS
+# Outside CI. The model bench runs at every corner, and its parameters then
+# give the gain and NF over 20-35 GHz against the transistors, and IIP3 and
+# P1dB over the band. Results go to build/model_records.txt.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_high_wcs
+
+.PHONY: model_records
+model_records: all
+	signoff sim $(CONFIG) model --corner $$(echo $(MODEL_CORNERS) | tr ' ' ,) --samples 0 -j 5 \
+		--out build/signoff/model_records
+	mkdir -p build/model_records
+	for corner in $(MODEL_CORNERS); do \
+		{ tclsh benches/model_records.tcl build/signoff/model_records $$corner \
+			> build/model_records/$$corner.txt 2>&1 || echo "model_records: $$corner failed" \
+			>> build/model_records/$$corner.txt; } & \
+	done; wait
+	cat $(MODEL_CORNERS:%=build/model_records/%.txt) > build/model_records.txt
+	cat build/model_records.txt
+	! grep -q "model_records: .* failed" build/model_records.txt

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts rfdata.tcl]
+source [file join [file dirname [info script]] .. scripts modelfit.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} {
@@ -121,71 +122,16 @@ lassign [read_words [file join $run tone.txt] tone 2] small_gain large_gain
 set compression [expr {1 - $large_gain / $small_gain}]
 
 # OUTPUT ADMITTANCE
-# Y22 is a floating G and C beside the series R-L of both load branches. The
-# G and C take Y22 exactly at 27 GHz, and R and L are found on a narrowing
-# grid against the other frequencies.
-proc load_admittance {resistance inductance frequency} {
-    set omega [expr {2 * acos(-1) * $frequency}]
-    set re [expr {2 * $resistance}]
-    set im [expr {2 * $omega * $inductance}]
-    set magnitude [expr {$re * $re + $im * $im}]
-    list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]
+set output_rows {}
+foreach row $reverse {
+    lappend output_rows [list [lindex $row 0] [lindex $row 3] [lindex $row 4]]
 }
-
-proc output_misfit {resistance inductance} {
-    global reverse f0 omega0 y22_re y22_im
-    lassign [load_admittance $resistance $inductance $f0] load_re load_im
-    set conductance [expr {$y22_re - $load_re}]
-    set capacitance [expr {($y22_im - $load_im) / $omega0}]
-    set sum 0.0
-    foreach row $reverse {
-        lassign $row frequency - - re im
-        lassign [load_admittance $resistance $inductance $frequency] load_re load_im
-        set omega [expr {2 * acos(-1) * $frequency}]
-        set sum [expr {$sum + ($re - $conductance - $load_re) ** 2 + ($im - $omega * $capacitance - $load_im) ** 2}]
-    }
-    list $sum $conductance $capacitance
-}
-
-set best_resistance 20.0
-set best_inductance 1e-9
-set resistance_span 20.0
-set inductance_span 1e-9
-for {set pass 0} {$pass < 6} {incr pass} {
-    set best Inf
-    set centre_resistance $best_resistance
-    set centre_inductance $best_inductance
-    for {set i -10} {$i <= 10} {incr i} {
-        set resistance [expr {$centre_resistance + $i * $resistance_span / 10.0}]
-        if {$resistance < 0} continue
-        for {set j -10} {$j <= 10} {incr j} {
-            set inductance [expr {$centre_inductance + $j * $inductance_span / 10.0}]
-            if {$inductance <= 0} continue
-            set misfit [lindex [output_misfit $resistance $inductance] 0]
-            if {$misfit < $best} {
-                set best $misfit
-                set best_resistance $resistance
-                set best_inductance $inductance
-            }
-        }
-    }
-    set resistance_span [expr {$resistance_span / 4.0}]
-    set inductance_span [expr {$inductance_span / 4.0}]
-}
-lassign [output_misfit $best_resistance $best_inductance] - output_conductance output_capacitance
+lassign [fit_output $output_rows $f0 $y22_re $y22_im] best_resistance best_inductance output_conductance output_capacitance
 
 # INPUT NOISE
-# v^2 = en^2 + |Zs|^2 in^2 + 2 en^2 Re(Zs Ycor) for a source of impedance Zs.
-set source_resistance 50.0
-set source_reactance [expr {$omega0 * 0.29473e-9}]
-set noise_voltage $noise(short)
-set noise_current_total $noise(open)
-set correlation_conductance [expr {($noise(resistive) - $noise_voltage - $source_resistance ** 2 * $noise_current_total) / (2 * $source_resistance * $noise_voltage)}]
-set correlation_susceptance [expr {-($noise(reactive) - $noise_voltage - $source_reactance ** 2 * $noise_current_total) / (2 * $source_reactance * $noise_voltage)}]
-set noise_current [expr {$noise_current_total - ($correlation_conductance ** 2 + $correlation_susceptance ** 2) * $noise_voltage}]
-if {$noise_current < 0} {
-    fail "the noise correlation exceeds one (uncorrelated current $noise_current A^2/Hz)"
-}
+# The series element of the noise deck is 50 ohm, then 0.29473 nH.
+lassign [noise_parameters $noise(short) $noise(resistive) $noise(reactive) $noise(open) 50.0 [expr {$omega0 * 0.29473e-9}]] \
+    noise_voltage noise_current correlation_conductance correlation_susceptance
 
 # MODEL CARD
 proc model_card {cubic} {
@@ -250,13 +196,7 @@ set model_row [row_at [read_columns [file join $run model_gain.dat] 2] $f0]
 set model_gain_db [expr {20 * log10(hypot([lindex $model_row 1], [lindex $model_row 2]))}]
 
 lassign [read_words [file join $run two_tone.txt] two_tone 4] lower upper lower_im3 upper_im3
-set fundamental [expr {($lower + $upper) / 2}]
-set product [expr {($lower_im3 + $upper_im3) / 2}]
-if {$product <= 1e-6 * $fundamental} {
-    fail "the third-order products are below the transient's resolution"
-}
-set tone_dbm -20.0
-set iip3 [expr {$tone_dbm + 10 * log10($fundamental / $product)}]
+set iip3 [intercept_dbm -20.0 [expr {($lower + $upper) / 2}] [expr {($lower_im3 + $upper_im3) / 2}]]
 
 # FIGURES
 puts [format "output_bias_v = %.4f" $output_bias]

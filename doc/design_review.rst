@@ -145,7 +145,7 @@ The landed circuit was reviewed by reading its netlists and benches and by short
      - ``rst_n`` was released straight into every flop. Synthesis recodes the state one-hot (four state flops in the flow's netlist), so a release that the IDLE and SEARCH flops take on different edges leaves no state bit set, or two.
      - major
      - A two-flop reset synchroniser, asserted at once and released on the second edge, resets every other flop and replaces ``armed``. The search takes 59 cycles. The tone of ``top`` and the pulse of ``top_pd`` start 4 us later to keep their windows.
-     - ``logic`` bench (RTL, ``signoff sim``): no failure and no unknown output over 112 reset releases during a run, from 100 ns before to 100 ns after an edge. ``top`` at tt (schematic): code 12, cal_cycles 59, cal_error 0.079 %. A release that reaches the flops on different edges cannot be shown in RTL. The flow times the synchronised release (recovery and removal) at both corners.
+     - ``logic`` bench (RTL, ``signoff sim``): no failure and no unknown output over 112 reset releases during a run, from 100 ns before to 100 ns after an edge. ``top`` at tt (extracted core, other leaves from their schematics): code 12, cal_cycles 59, cal_error 0.079 %. A release that reaches the flops on different edges cannot be shown in RTL. The flow times the synchronised release (recovery and removal) at both corners.
 
 Review of the changed plan
 --------------------------

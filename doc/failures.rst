@@ -95,3 +95,39 @@ Layout slips on the way
 
 Core fault caught by LVS
    Once the core was simulated from its extraction, the schematic fault that returns each Cc to its own emitter no longer moved the nf row, and signoff reported the fault as not caught. It is now run in the core's configuration, where its LVS check catches it.
+
+Unsynchronised reset release
+   Yosys recodes the search state one-hot, so IDLE to SEARCH changes two flops. A release of ``rst_n`` that the two flops take on different edges would leave no state bit set, or two. The release now goes through two flops (asserted at once, released on the second edge), and the search takes 59 cycles instead of 57.
+
+Top bench window past the end of the run
+   With 59 cycles the calibration window (``done`` + 16 us to ``done`` + 20 us) reached past the end of the transient at 140 us. The tone now starts at 144 us.
+
+Combined reset and restart branch refused
+   yosys-slang rejects ``if (!run || restart)`` in an always block with an asynchronous reset, because the condition cannot be matched to the event list. Reset and restart keep two branches that assign one shared start constant.
+
+Reset test always failing
+   Icarus 13 returns 1 for ``$isunknown`` of a concatenation whatever its bits are. Each output is now tested alone.
+
+Testbench edge count off by one
+   Waiting on ``@(posedge clk)`` and then reading a counter that another block increments on the same edge gave a race. The testbench waits on the count itself.
+
+Stand-in tools of the logic script tests saw no settings
+   ``array unset env`` unlinks ``env`` from the process environment in Tcl. The tests set and restore single variables.
+
+vref step cannot show the half unit
+   ``vref`` drives both the V-to-I converter and the comparator, so the search only compares R_ref with R_s, and a step of ``vref`` from 0.394 to 0.406 V left the code at 12. The review run steps the temperature instead, which moves R(rppd)/R(rsil) by about 0.29 %/K and walks the code across its LSB.
+
+Model block runs lost their operating point
+   With the four amplifier copies of the block runs (fixture, admittance and two noise sources) in one deck, the operating point failed where the pair saturates, and two chokes with the port source made a loop of voltage-defined branches. Each copy now has its own deck and its own trim, and the chokes carry the balun's half-winding resistance of 1.13 ohm.
+
+Second tone transient without an operating point
+   After ``alter`` of the port amplitude, a second transient at ss_hot failed at its first time point, because the dummy devices of the core have every terminal on vss and leave inner nodes undefined. Both levels now run in one transient (the second source starts in phase after 32 periods), and the tone deck sets ``rshunt`` to 1e12 ohm.
+
+Tone gain lost between two plots
+   ``set small = "$&gain"`` after a transient gave a garbled string once the next transient had run. Each deck now writes its result to a file while the vector is in the current plot.
+
+Correlated noise through an inner node
+   In ngspice's noise analysis of the OpenVAF model, a ``ddt`` term on an inner node that carries a noise source had no effect, although the same term worked in AC. The correlated part of the shunt noise current now follows the voltage across the series noise branch, whose reactive term is taken correctly.
+
+R_drop ten times too large could not be simulated
+   With R_drop at 450 ohm the pair saturates deeply (output bias 0.08 V, gain -13 dB), and the tone transient of the block runs stopped at its first time point at every corner. The planted model fault draws R_drop five times too long instead. It moves the model's gain by up to 2.8 dB and its output bias by about 0.6 V, while IIP3 went up rather than down, so the fault is caught on the output bias by the mixer_bias row.

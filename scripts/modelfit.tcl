@@ -1,0 +1,90 @@
+# OUTPUT ADMITTANCE
+# Differential admittance of the two series R-L load branches.
+proc load_admittance {resistance inductance frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set re [expr {2 * $resistance}]
+    set im [expr {2 * $omega * $inductance}]
+    set magnitude [expr {$re * $re + $im * $im}]
+    list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]
+}
+
+proc output_misfit {rows frequency y22_re y22_im resistance inductance} {
+    lassign [load_admittance $resistance $inductance $frequency] load_re load_im
+    set conductance [expr {$y22_re - $load_re}]
+    set capacitance [expr {($y22_im - $load_im) / (2 * acos(-1) * $frequency)}]
+    set sum 0.0
+    foreach row $rows {
+        lassign $row f re im
+        lassign [load_admittance $resistance $inductance $f] load_re load_im
+        set omega [expr {2 * acos(-1) * $f}]
+        set sum [expr {$sum + ($re - $conductance - $load_re) ** 2 + ($im - $omega * $capacitance - $load_im) ** 2}]
+    }
+    list $sum $conductance $capacitance
+}
+
+# Y22 as a floating G and C beside the series R-L of both load branches. G and
+# C take Y22 exactly at the given frequency, and R and L (per side) are found
+# on a narrowing grid against every row {frequency re im}.
+# Returns {resistance inductance conductance capacitance}.
+proc fit_output {rows frequency y22_re y22_im} {
+    set best_resistance 20.0
+    set best_inductance 1e-9
+    set resistance_span 20.0
+    set inductance_span 1e-9
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set best Inf
+        set centre_resistance $best_resistance
+        set centre_inductance $best_inductance
+        for {set i -10} {$i <= 10} {incr i} {
+            set resistance [expr {$centre_resistance + $i * $resistance_span / 10.0}]
+            if {$resistance < 0} continue
+            for {set j -10} {$j <= 10} {incr j} {
+                set inductance [expr {$centre_inductance + $j * $inductance_span / 10.0}]
+                if {$inductance <= 0} continue
+                set misfit [lindex [output_misfit $rows $frequency $y22_re $y22_im $resistance $inductance] 0]
+                if {$misfit < $best} {
+                    set best $misfit
+                    set best_resistance $resistance
+                    set best_inductance $inductance
+                }
+            }
+        }
+        set resistance_span [expr {$resistance_span / 4.0}]
+        set inductance_span [expr {$inductance_span / 4.0}]
+    }
+    lassign [output_misfit $rows $frequency $y22_re $y22_im $best_resistance $best_inductance] - conductance capacitance
+    list $best_resistance $best_inductance $conductance $capacitance
+}
+
+# INPUT NOISE
+# For a source of impedance Zs, v^2 = en^2 + |Zs|^2 in^2 + 2 en^2 Re(Zs Ycor),
+# where in = iu + Ycor en. The arguments are v^2 for a short, a resistance and
+# an inductive reactance, and in^2 for an open input.
+# Returns {en^2 iu^2 Gcor Bcor}.
+proc noise_parameters {short resistive reactive open resistance reactance} {
+    foreach value [list $short $resistive $reactive $open] {
+        if {![is_number $value] || $value <= 0} {
+            fail "noise density '$value' is not a positive number"
+        }
+    }
+    set conductance [expr {($resistive - $short - $resistance ** 2 * $open) / (2 * $resistance * $short)}]
+    set susceptance [expr {-($reactive - $short - $reactance ** 2 * $open) / (2 * $reactance * $short)}]
+    set uncorrelated [expr {$open - ($conductance ** 2 + $susceptance ** 2) * $short}]
+    if {$uncorrelated < 0} {
+        fail "the noise correlation exceeds one (uncorrelated current $uncorrelated A^2/Hz)"
+    }
+    list $short $uncorrelated $conductance $susceptance
+}
+
+# INTERCEPT
+# Input intercept from a two-tone run: each tone at tone_dbm, and the output
+# amplitudes of the tones and of the third-order products.
+proc intercept_dbm {tone_dbm fundamental product} {
+    if {![is_number $fundamental] || ![is_number $product] || $fundamental <= 0} {
+        fail "two-tone amplitudes '$fundamental' and '$product' are not usable"
+    }
+    if {$product <= 1e-6 * $fundamental} {
+        fail "the third-order products are below the transient's resolution"
+    }
+    expr {$tone_dbm + 10 * log10($fundamental / $product)}
+}

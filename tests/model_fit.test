@@ -1,0 +1,114 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [makeDirectory model_fit_work]
+
+# HELPERS
+# Runs a snippet with the fitting procedures loaded, so that fail exits a child
+# and not the test process.
+proc run_fit {snippet} {
+    global root work
+    set path [file join $work snippet.tcl]
+    set handle [open $path w]
+    puts $handle "source [file join $root scripts rfdata.tcl]"
+    puts $handle "source [file join $root scripts modelfit.tcl]"
+    puts $handle $snippet
+    close $handle
+    set status [catch {exec tclsh $path 2>@1} output options]
+    if {$status} {
+        return [list [lindex [dict get $options -errorcode] end] $output]
+    }
+    return [list 0 $output]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Noise densities of a chain with known en^2, iu^2 and Ycor, for a source of
+# impedance Zs: en^2 |1 + Zs Ycor|^2 + |Zs|^2 iu^2.
+proc chain_noise {en2 iu2 gc bc zs_re zs_im} {
+    set re [expr {1 + $zs_re * $gc - $zs_im * $bc}]
+    set im [expr {$zs_re * $bc + $zs_im * $gc}]
+    expr {$en2 * ($re * $re + $im * $im) + ($zs_re * $zs_re + $zs_im * $zs_im) * $iu2}
+}
+
+# OUTPUT ADMITTANCE
+test fit_output-known {R, L, G and C of a synthetic Y22 come back} -body {
+    set rows {}
+    foreach ghz {20 22 24 26 27 28 30 32 35} {
+        set f [expr {$ghz * 1e9}]
+        set omega [expr {2 * acos(-1) * $f}]
+        set re [expr {2 * 10.0}]
+        set im [expr {2 * $omega * 0.42e-9}]
+        set magnitude [expr {$re * $re + $im * $im}]
+        lappend rows [list $f [expr {1.5e-3 + $re / $magnitude}] [expr {$omega * 40e-15 - $im / $magnitude}]]
+    }
+    set y27 [lindex $rows 4]
+    lassign [run_fit "puts \[fit_output {$rows} 27e9 [lindex $y27 1] [lindex $y27 2]\]"] code output
+    lassign $output resistance inductance conductance capacitance
+    list $code [near $resistance 10.0 0.01] [near $inductance 0.42e-9 0.01] \
+        [near $conductance 1.5e-3 0.01] [near $capacitance 40e-15 0.01]
+} -result {0 1 1 1 1}
+
+# INPUT NOISE
+# Both signs of the correlation, so a sign slip in either term fails.
+foreach {name gc bc} {positive 2.5e-3 0.04 negative -2.5e-3 -0.04} {
+    test noise_parameters-$name "en, iu and Ycor come back, $name correlation" -body {
+        set en2 2e-19
+        set iu2 3e-23
+        set reactance 50.0
+        set short [chain_noise $en2 $iu2 $gc $bc 0 0]
+        set resistive [chain_noise $en2 $iu2 $gc $bc 50.0 0]
+        set reactive [chain_noise $en2 $iu2 $gc $bc 0 $reactance]
+        set open [expr {$iu2 + ($gc * $gc + $bc * $bc) * $en2}]
+        lassign [run_fit "puts \[noise_parameters $short $resistive $reactive $open 50.0 $reactance\]"] code output
+        lassign $output e i g b
+        list $code [near $e $en2 1e-6] [near $i $iu2 1e-6] [near $g $gc 1e-6] [near $b $bc 1e-6]
+    } -result {0 1 1 1 1}
+}
+
+test noise_parameters-excess {a correlation above one fails} -body {
+    lassign [run_fit "puts \[noise_parameters 1e-19 4e-19 1e-19 1e-24 50.0 50.0\]"] code output
+    list $code [string match "*correlation exceeds one*" $output]
+} -result {1 1}
+
+test noise_parameters-garbled {a missing density fails} -body {
+    lassign [run_fit "puts \[noise_parameters 1e-19 nan 1e-19 1e-23 50.0 50.0\]"] code output
+    list $code [string match "*not a positive number*" $output]
+} -result {1 1}
+
+# INTERCEPT
+test intercept-known {products 40 dB down at -20 dBm put IIP3 at 0 dBm} -body {
+    lassign [run_fit "puts \[intercept_dbm -20.0 1.0 0.01\]"] code output
+    list $code [expr {abs($output) < 1e-9}]
+} -result {0 1}
+
+test intercept-factor {products 20 dB down put IIP3 at -10 dBm} -body {
+    lassign [run_fit "puts \[intercept_dbm -20.0 1.0 0.1\]"] code output
+    list $code [expr {abs($output + 10.0) < 1e-9}]
+} -result {0 1}
+
+test intercept-floor {products below the resolution fail} -body {
+    lassign [run_fit "puts \[intercept_dbm -20.0 1.0 1e-9\]"] code output
+    list $code [string match "*below the transient's resolution*" $output]
+} -result {1 1}
+
+# BENCH
+test model-no-run-folder {the model bench fails without a run folder} -body {
+    set saved {}
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    set status [catch {exec tclsh [file join $root benches model.tcl] 2>@1} output]
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+    list $status [string match "*is not set*" $output]
+} -result {1 1}
+
+cleanupTests
