@@ -125,4 +125,4 @@ The figures below are from ``make model_records`` on 2026-12-22, with the parame
      - 2.56 / 4.9 (3.80 V)
      - 1.64 / 0.5 (1.88 V)
 
-The lowest IIP3 is -0.31 dBm (ff_hot_high_wcs, 24.25 GHz), against the specification's -10 dBm. Every P1dB point needs a differential output swing of 1.0 to 3.8 V peak, which is more than the pair's collector-emitter voltage (1.15 to 1.5 V at the operating point) can carry, so the transistors will clip below these levels. The model's P1dB is an upper bound, and a transistor compression sweep has not been run. A transistor two-tone run, to check the model's IIP3 directly, has not been run either.
+The lowest IIP3 is -0.31 dBm (ff_hot_high_wcs, 24.25 GHz), against the specification's -10 dBm. Every P1dB point needs a differential output swing of 1.0 to 3.8 V peak, which is more than the collector-emitter voltage of the pair (about 1.1 to 1.4 V, the output bias less the emitter level) can carry, so the transistors will clip below these levels. The model's P1dB is an upper bound, and a transistor compression sweep has not been run. A transistor two-tone run, to check the model's IIP3 directly, has not been run either.
