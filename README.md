@@ -38,26 +38,38 @@ The core (`lna_core`) is drawn, and every row of `signoff/pipcal_lna.toml` simul
 | cal_error | <= 6 % | top | 0.08 % (code 12) | 2.54 % (ff_hot_high_wcs) | |
 | cal_mismatch | <= 6 % | top | | 2.77 % (tt process, 1.35 V, -40 C, sample 5) | |
 | cal_mismatch_hot (own row) | <= 6 % | top | | 2.72 % (ff_hot_high_wcs, sample 6) | |
-| cal_cycles | <= 64 | top | 57 | 57 | |
+| cal_cycles | <= 64 | top | 59 | 59 | |
 | function_typical, function | >= 10 dB | top | 17.43 dB | 14.41 dB (ss_hot) | |
 | power | <= 8 mW at tt | top | 7.07 mW | | |
 | power_down | <= 1 uA | pd | 2.4e-8 uA | 1.2e-6 uA (ff_hot_high_wcs) | |
 | vi_stability | >= 60 deg | vi_loop | 79.7 deg | 77.4 deg (ff_cold) | |
 | pd_pulse (own row) | <= 6 % | top_pd | 0.08 % | 2.54 % (ff_hot_high_wcs) | |
 | cm_stability (own row) | <= 5 % | cm_kick | 0.47 % | 1.30 % (ss_hot) | 1.54 % (ss_hot) |
+| iip3 (model) | >= -10 dBm | model | 1.64 dBm | 0.81 dBm (ff_hot_high_wcs) | |
+| model_gain (model) | <= 1 dB | model | 0.0002 dB | 0.0003 dB (ss_hot) | |
+| mixer_bias (own row) | >= 1.0 V | model | 1.33 V | 1.15 V (ss_cold) | |
+| pd_restart (own row) | <= 6 % | pd_cycle | 0.08 % | 2.54 % (ff_hot_high_wcs) | |
+| pd_held_code (own row) | 0 codes | pd_cycle | 0 | 0 | |
+| pd_wake (own row) | <= 2 us | pd_cycle | 0.38 us | 0.48 us (ss_hot) | |
+| logic_bench, logic_reset (RTL) | 0 | logic | 0, 0 | | |
+| flow_routing, flow_setup, flow_hold (flow) | 0, >= 0 ns, >= 0 ns | flow | 0, 1599.1 ns, 0.097 ns | | |
 | core_nf (`signoff/lna_core.toml`) | <= 5 dB | core_noise | 3.71 dB | 4.82 dB (ss_hot) | |
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open. The whole of `.ci/run` took 156 s of wall time on the 8-core machine in the last run (144 s and 160 s in the two before), and one `top` run takes 16 s of CPU and about 8500 time steps.
+The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records).
+
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF PASS as well. The whole of `.ci/run` took 235 s of wall time on the 8-core machine in the last run, and one `top` run takes 15-17 s of CPU and about 8600 time steps.
 
 The margins are thin where the calibrated current is lowest and highest: 0.17 dB of NF at ss_hot and 0.29 dB of S11 at ff_cold. The calibrated current follows 1/R(rsil), so gm spreads about 3:1 over the corners, and doc/failures.rst records three attempts to gain margin on both rows at once. C_in is tuned with the core's emitter wiring counted, so the bare schematic, which has no wire loads, misses S11 at ff_cold by 0.12 dB. The extraction has no wire resistance, and lead resistance in the emitters and bases would cost NF (row E1 of doc/design_review.rst). The S11 stretch goal at tt is missed by 0.52 dB. A stretch row gates nothing, so signoff prints it as a note.
 
-Three faults are planted, and CI caught all three in the same run:
+Five faults are planted, and CI caught all five in the same run:
 
 | fault | slip | caught by |
 |---|---|---|
 | cc_own_emitter | each Cc drawn in the core's schematic to its own side's emitter | lvs of `signoff/lna_core.toml`, because the drawn core keeps the crossing |
 | replica_emitter_open | the Metal3 strap of the replica emitters drawn from one column only | lvs of `signoff/lna_core.toml` |
-| sense_uncascoded | the sense output of `bias_mirror` without its cascode | the cal_error row |
+| sense_uncascoded | the sense output of `bias_mirror` without its cascode | the cal_error row (12.6 % at ss_cold) |
+| rdrop_long | R_drop drawn five squares long (225 ohm) in the core's schematic and layout alike | the mixer_bias row on the model's output bias (0.56 V at ss_cold) |
+| done_early | `done` raised with the LSB decision, a cycle early | the logic_bench row (17532 failed checks) |
 
 The layout of the core is in doc/lna_core.png. The pair's sixteen devices and the replica's eight share two point-symmetric rows with dummies at the ends, and the collectors face a middle channel that holds both load resistors.
 
@@ -76,7 +88,7 @@ The layout of the core is in doc/lna_core.png. The pair's sixteen devices and th
 | rst_n | in | logic | low resets; the search starts when it is high |
 | pd | in | logic | high zeroes the bias at once; a pulse during the search restarts it |
 
-`vdda` must be settled before the first strobe, which comes about 21 us after `rst_n` rises at 0.5 MHz. A `pd` pulse of any length during the search restarts it when `pd` falls, and a `pd` after `done` keeps the code.
+`vdda` must be settled before the first strobe, which comes about 25 us after `rst_n` rises at 0.5 MHz, because the reset release passes two synchroniser flops first. A `pd` pulse of any length during the search restarts it when `pd` falls, and a `pd` after `done` keeps the code.
 
 ## Use
 
@@ -90,7 +102,18 @@ The tests build everything, run the Tcl tests of the measurement scripts and the
 
 `make review` runs the operating-point ratio and settling benches of the design review at typical. `make layout` draws the core into build/gds/lna_core.gds, `make picture` renders doc/lna_core.png, `make crossings` runs the shortest benches at the corner crossings recorded in doc/crossings.rst, and `make match` compares the drawn schematics with the netlists of the last revision that wrote them from device lists.
 
-`.ci/run` installs the Debian packages that it uses (tcl, make, patch) and calls `make test` with an empty HOME. The other tools come with the machine image: ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`.
+Further targets run outside CI, and their results are recorded in the documents named:
+
+| target | what it runs | recorded in |
+|---|---|---|
+| `make model_records` | the model bench at five corners, then gain and NF over 20-35 GHz against the transistors, IIP3 and P1dB over the band from the model | doc/model.rst |
+| `make plots` | plot decks at five corners and the top bench at tt, then gnuplot (installs Debian's gnuplot-nox when it is missing) | doc/datasheet.rst |
+| `make vref_step` | the top bench at tt with vref and with temperature stepped across one LSB | doc/design_review.rst (R3) |
+| `make tone_gain` | the top bench's tone gain against the AC gain at 27 GHz | doc/design_review.rst (R8) |
+| `make logic`, `make flow` | the Icarus testbench and the OpenROAD flow of `cal_sar` by themselves | doc/cal_sar.rst |
+| `make flow_picture` | the flow, then doc/cal_sar_routed.png | |
+
+`.ci/run` installs the Debian packages that it uses (tcl, tcllib, make, patch, time) and calls `make test` with an empty HOME. The other tools come with the machine image: ngspice 45, OpenVAF, xschem, Icarus Verilog, Magic, netgen, Yosys (with read_slang built in), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and its Python module in `$PYTHON_EXE`, the IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`.
 
 `signoff` is a required tool. `make test` runs it on both configurations, `signoff/lna_core.toml` (the drawn core: DRC, LVS and core_nf) and `signoff/pipcal_lna.toml` (every row at tt, ss_cold, ss_hot, ff_cold and ff_hot_high_wcs, and fixed-seed mismatch sets), and fails if either ends in FAIL or ERROR. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list.
 
@@ -102,19 +125,18 @@ The tests build everything, run the Tcl tests of the measurement scripts and the
 | layout | the Magic script of the core and the KLayout helpers that write its kit cells and picture |
 | crossings | the configuration of the corner crossings |
 | spice | load coil, `lna_analog` and `pipcal_lna` |
+| model | the Verilog-A model of the amplifier |
 | rtl | `cal_sar`, the search logic |
-| benches | ngspice decks, the shared balun and mixer models, the tone generator and the d_cosim wrapper |
-| scripts | noise figure and S-parameter measurements, run as post scripts of their decks |
+| flow | the OpenROAD flow of `cal_sar`: configuration, constraints and the bench script |
+| benches | ngspice decks, the model bench and its decks, the logic testbench, the shared balun and mixer models, the tone generator and the d_cosim wrapper |
+| scripts | noise figure, S-parameter and model-fitting procedures |
 | tests | Tcl tests of the scripts, their cases and the planted faults |
 | signoff | both configurations, the copies of the locked limits, and the pending list |
-| doc | design review findings, design failures, crossing results and the layout picture |
+| plots | the plot configuration and the gnuplot script of the datasheet plots |
+| doc | datasheet, model, search logic, design review findings, design failures, crossing results and the pictures |
 
 The schematics are the sources. Each device carries its size reason as text beside it, and every MOS its junction areas and perimeters (0.34 um ends, 0.38 um between fingers).
 
 ## Open items
 
-These stand in `signoff/pending` and are printed by CI:
-- the Verilog-A model and its rows (iip3, model_gain) and the model fault
-- the logic's Icarus bench and reset test (logic_bench, logic_reset) and the logic fault
-- the OpenROAD flow of the search logic (flow_routing, flow_setup, flow_hold)
-- the datasheet
+`signoff/pending` is empty, and CI prints it. The S11 stretch goal at tt (-10 dB) is missed by 0.52 dB. A stretch row gates nothing, so signoff prints it as a note.
