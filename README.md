@@ -19,7 +19,7 @@ pipcal-lna is a differential low-noise amplifier for the 24.25-29.5 GHz 5G NR FR
 
 The pair's emitters take the balun secondary (`rf_inp`, `rf_inn`) and its centre tap returns through R_ct to vss. Each base is driven through a 400 fF cap_cmim from the opposite emitter, which boosts the effective transconductance by 2 Cc/(Cc + C_pi) and lowers the noise that the fixed input match would otherwise impose. The collectors drive 5 ohm rppd resistors in series with 0.42 nH coils, which meet at the decoupled `vload` node. A shared R_drop from `vload` to `vdda` sets the collector-emitter voltage.
 
-The calibrated core current is 8 vref / R_s, where R_s is the 0.97 kOhm rsil resistor in `bias_mirror`, so 3.3 mA at tt. A 145 fF cap_cmim across the emitters and the balun (0.44 nH primary, 0.16 nH secondary, k 0.75) set the input match. The search takes 57 cycles of the 0.5 MHz clock.
+The calibrated core current is 8 vref / R_s, where R_s is the 0.97 kOhm rsil resistor in `bias_mirror`, so 3.3 mA at tt. A 145 fF cap_cmim across the emitters and the balun (0.44 nH primary, 0.16 nH secondary, k 0.75) set the input match. The search takes 59 cycles of the 0.5 MHz clock, two of them in the reset synchroniser.
 
 ## Results
 
