@@ -1,11 +1,9 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh benches/model_records.tcl OUT CORNER, where OUT is the --out
-# folder of a signoff sim run of the model bench.
 source [file join [file dirname [info script]] .. scripts rfdata.tcl]
 source [file join [file dirname [info script]] .. scripts modelfit.tcl]
 
 if {[llength $argv] != 2 || ![file isdirectory [file join [lindex $argv 0] spec model [lindex $argv 1]]]} {
-    fail "give the --out folder of a model run and one of its corners"
+    fail "usage: model_records.tcl OUT CORNER, with OUT the --out folder of a model run"
 }
 set out [file normalize [lindex $argv 0]]
 set ::env(SPICE_USERINIT_DIR) [file join $out spice]
