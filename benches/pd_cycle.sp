@@ -1,9 +1,10 @@
 pipcal-lna whole circuit: pd during the search and after done
 
 * POWER-DOWN AND PORT
-* The first pulse comes after the MSB strobe and spans three clock edges, so
-* the search restarts from its start code and ends at about 157 us. The second
-* comes after the calibration error window of the restarted search.
+* The first pulse rises within the MSB strobe (31 to 33 us) and spans three
+* clock edges, so the MSB is decided on a dead bias and only a restart lands
+* the right code. The restarted search ends at about 157 us, and the second
+* pulse comes after its calibration error window.
 vpd pd_source 0 pwl(0 0 31.5u 0 31.502u {vdd_logic} 37.5u {vdd_logic} 37.502u 0
 + 178.5u 0 178.502u {vdd_logic} 181.5u {vdd_logic} 181.502u 0)
 vport emf 0 0
