@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts rfdata.tcl]
 source [file join [file dirname [info script]] .. scripts modelfit.tcl]
+source [file join [file dirname [info script]] .. scripts modeldecks.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} {
@@ -14,34 +15,14 @@ set omega0 [expr {2 * acos(-1) * $f0}]
 # DECKS
 # Every deck runs in the run folder. Its includes resolve through the
 # source path that signoff's start-up file gives ngspice.
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc run_deck {name title lines template {outputs {}}} {
     foreach output $outputs {
         file delete [file join $::run $output]
     }
     set deck [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
     lappend deck {*}$lines [read_text benches/model/$template]
-    write_text [file join $::run $name.sp] "[join $deck \n]\n"
-    set log [file join $::run $name.log]
-    if {[catch {exec sh -c "cd '$::run' && ngspice -b $name.sp > $name.log 2>&1"} message]} {
-        fail "ngspice stopped on $name.sp ($message), see $log"
-    }
-    foreach line [split [read_text $log] \n] {
-        if {[regexp -nocase {^\s*(error|.*\maborted\M|.*\mtimestep too small\M)} $line]} {
-            fail "$name.sp: $line"
-        }
+    if {[catch {run_ngspice $::run $name "[join $deck \n]\n"} message]} {
+        fail $message
     }
 }
 
@@ -190,13 +171,11 @@ write_text [file join $run model.params] "$card\n"
 
 # MODEL RUNS
 run_deck model_small "pipcal-lna model: gain and noise" [list {*}$model_lines $card] model_small.spice {model_gain.dat model_noise.dat}
-run_deck model_two_tone "pipcal-lna model: two tones about 27 GHz" [list {*}$model_lines $card] model_two_tone.spice two_tone.txt
+set iip3 [two_tone_iip3 $run model_two_tone [join [list "pipcal-lna model: two tones about 27 GHz" \
+    ".include $::env(SIGNOFF_HEADER)" {*}$model_lines $card] \n] $f0 -20.0]
 
 set model_row [row_at [read_columns [file join $run model_gain.dat] 2] $f0]
 set model_gain_db [expr {20 * log10(hypot([lindex $model_row 1], [lindex $model_row 2]))}]
-
-lassign [read_words [file join $run two_tone.txt] two_tone 4] lower upper lower_im3 upper_im3
-set iip3 [intercept_dbm -20.0 [expr {($lower + $upper) / 2}] [expr {($lower_im3 + $upper_im3) / 2}]]
 
 # FIGURES
 puts [format "output_bias_v = %.4f" $output_bias]

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. scripts rfdata.tcl]
 source [file join [file dirname [info script]] .. scripts modelfit.tcl]
+source [file join [file dirname [info script]] .. scripts modeldecks.tcl]
 
 if {[llength $argv] != 2 || ![file isdirectory [file join [lindex $argv 0] spec model [lindex $argv 1]]]} {
     fail "usage: model_records.tcl OUT CORNER, with OUT the --out folder of a model run"
@@ -10,78 +11,9 @@ set ::env(SPICE_USERINIT_DIR) [file join $out spice]
 set band_frequencies {24.25e9 25.5e9 27e9 28.25e9 29.5e9}
 set boltzmann 1.380649e-23
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "no $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc run_deck {folder name text} {
-    set handle [open [file join $folder $name.sp] w]
-    puts $handle $text
-    close $handle
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"} message]} {
-        fail "ngspice stopped on $folder/$name.sp ($message)"
-    }
-    set log [read_text [file join $folder $name.log]]
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|.*\maborted\M)} $line]} {
-            fail "$folder/$name.sp: $line"
-        }
-    }
-    return $log
-}
-
 proc deck_head {folder title} {
     set card [read_text [file join $folder model.params]]
     return "$title\n.include [file join $folder header.spice]\n.include benches/bench_models.spice\n$card"
-}
-
-proc fixture {sources} {
-    return "$sources
-rport emf pin 50
-xbalun pin 0 rf_inp rf_inn 0 balun
-nlna rf_inp rf_inn rf_outp rf_outn 0 lna_model
-xmixer rf_outp rf_outn 0 mixer_load
-.save v(emf) v(rf_outp) v(rf_outn)"
-}
-
-# Amplitude of one frequency over \[1 ns, 5 ns\], a whole number of periods for
-# every frequency on a 0.25 GHz grid.
-proc dft_lines {name frequency} {
-    return "let ${name}_cos = output * cos(2 * pi * $frequency * time)
-let ${name}_sin = output * sin(2 * pi * $frequency * time)
-meas tran ${name}_c integ ${name}_cos from=1n to=5n
-meas tran ${name}_s integ ${name}_sin from=1n to=5n
-let $name = sqrt(${name}_c^2 + ${name}_s^2) / 2n"
-}
-
-proc two_tone_iip3 {folder frequency} {
-    set tone_dbm -20.0
-    set amplitude [expr {sqrt(8 * 50 * 1e-3 * 10 ** ($tone_dbm / 10))}]
-    set lower [expr {$frequency - 0.25e9}]
-    set upper [expr {$frequency + 0.25e9}]
-    set text "[deck_head $folder {pipcal-lna model record: two tones}]
-[fixture "vtone1 emf tone 0 sin(0 $amplitude $lower)\nvtone2 tone 0 0 sin(0 $amplitude $upper)"]
-.control
-tran 0.25p 5n
-let output = v(rf_outp) - v(rf_outn)
-[dft_lines lower $lower]
-[dft_lines upper $upper]
-[dft_lines lower_im3 [expr {2 * $lower - $upper}]]
-[dft_lines upper_im3 [expr {2 * $upper - $lower}]]
-echo \"record_two_tone \$&lower \$&upper \$&lower_im3 \$&upper_im3\"
-.endc
-.end"
-    set log [run_deck $folder two_tone_[expr {round($frequency / 1e7)}] $text]
-    if {![regexp {record_two_tone (\S+) (\S+) (\S+) (\S+)} $log - a b c d]} {
-        fail "$folder: no two-tone result at $frequency Hz"
-    }
-    intercept_dbm $tone_dbm [expr {($a + $b) / 2}] [expr {($c + $d) / 2}]
 }
 
 # Input power at 1 dB of compression, from a sweep in 1 dB steps with one deck
@@ -91,9 +23,9 @@ proc compression_point {folder frequency} {
     set reference {}
     set previous_dbm {}
     for {set dbm -30} {$dbm <= 10} {incr dbm} {
-        set amplitude [expr {sqrt(8 * 50 * 1e-3 * 10 ** ($dbm / 10.0))}]
+        set amplitude [tone_amplitude $dbm]
         set text "[deck_head $folder {pipcal-lna model record: compression}]
-[fixture "vport emf 0 0 sin(0 $amplitude $frequency)"]
+[model_fixture "vport emf 0 0 sin(0 $amplitude $frequency)"]
 .control
 tran 0.5p 5n
 let output = v(rf_outp) - v(rf_outn)
@@ -104,7 +36,7 @@ echo \"record_level \$&gain_db \$&swing\"
 .endc
 .end"
         set name compression_[expr {round($frequency / 1e7)}]
-        if {[catch {run_level $folder $name $text} log] || ![regexp {record_level (\S+) (\S+)} $log - gain swing]} {
+        if {[catch {run_ngspice $folder $name $text} log] || ![regexp {record_level (\S+) (\S+)} $log - gain swing]} {
             return "run stopped at $dbm dBm"
         }
         if {$reference eq {}} {
@@ -118,18 +50,6 @@ echo \"record_level \$&gain_db \$&swing\"
         set previous_drop $drop
     }
     return "above 10"
-}
-
-proc run_level {folder name text} {
-    set handle [open [file join $folder $name.sp] w]
-    puts $handle $text
-    close $handle
-    exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"
-    set log [read_text [file join $folder $name.log]]
-    if {[regexp -nocase -line {^\s*(error|.*\maborted\M)} $log]} {
-        error "failed"
-    }
-    return $log
 }
 
 proc curve {path} {
@@ -184,7 +104,8 @@ foreach folder [list [file join $out spec model [lindex $argv 1]]] {
     puts "== $corner: model IIP3 and input P1dB over the band"
     puts [format "%8s %10s   %s" GHz IIP3_dBm P1dB_dBm]
     foreach frequency $band_frequencies {
-        set iip3 [two_tone_iip3 $folder $frequency]
+        set iip3 [two_tone_iip3 $folder two_tone_[expr {round($frequency / 1e7)}] \
+            [deck_head $folder {pipcal-lna model record: two tones}] $frequency -20.0]
         set p1db [compression_point $folder $frequency]
         puts [format "%8.2f %10.2f   %s" [expr {$frequency / 1e9}] $iip3 $p1db]
     }
