@@ -131,3 +131,6 @@ Correlated noise through an inner node
 
 R_drop ten times too large could not be simulated
    With R_drop at 450 ohm the pair saturates deeply (output bias 0.08 V, gain -13 dB), and the tone transient of the block runs stopped at its first time point at every corner. The planted model fault draws R_drop five times too long instead. It moves the model's gain by up to 2.8 dB and its output bias by about 0.6 V, while IIP3 went up rather than down, so the fault is caught on the output bias by the mixer_bias row.
+
+pd_cycle pulse described against the old search timing
+   The deck said that its first ``pd`` pulse (31.5 to 37.5 us) comes after the MSB decision. With the reset synchroniser the MSB strobe runs from 31 to 33 us, so the pulse rises inside it and the MSB is decided on a dead bias. That is the harder case, because only a restart lands the right code, so the pulse was kept and the deck and the row's description were corrected.

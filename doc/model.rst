@@ -12,7 +12,7 @@ With ``v1`` the differential voltage behind the series noise source and ``v2`` t
 - output: ``i2 = gm (v1 - a3 v1^3) + C21 dv1/dt + G22 v2 + C22 dv2/dt``, beside two load branches of ``R_L + L_L d/dt`` per side to the output bias
 - noise: a series voltage ``en`` ahead of the input and a shunt current ``in = iu + Gc en + Cc d(en)/dt``, both white
 
-Each admittance term is ``G + jwC``, so the model equals the block runs exactly at 27 GHz, and elsewhere follows them as far as a conductance and a capacitance can. The load branches carry most of the frequency dependence of Y22.
+The model is differential only. Its inputs take their DC path from the balun's centre tap, and the common mode (row cm_stability) is judged on the transistors alone. Each admittance term is ``G + jwC``, so the model equals the block runs exactly at 27 GHz, and elsewhere follows them as far as a conductance and a capacitance can. The load branches carry most of the frequency dependence of Y22.
 
 Parameters
 ----------
