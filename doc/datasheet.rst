@@ -13,7 +13,7 @@ Each figure is marked with its source:
 - RTL: the Icarus testbench of ``cal_sar``
 - flow: the routed ``cal_sar`` from the kit's stock OpenROAD flow
 
-Unless a row names a make target, the figure comes from ``signoff run`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-22 (both configurations ended in SIGNOFF PASS, 235 s of wall time). The corners are tt (1.5 V, 27 C), ss_cold (1.35 V, -40 C, wcs passives), ss_hot (1.35 V, 85 C, wcs), ff_cold (1.65 V, -40 C, bcs) and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs). The logic supply follows as 1.2, 1.08, 1.08, 1.32 and 1.32 V.
+Unless a row names a make target, the figure comes from ``signoff run`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-22 (commit e6b65e9, both configurations ended in SIGNOFF PASS, 260 s of wall time; every figure was the same in the run before it). The corners are tt (1.5 V, 27 C), ss_cold (1.35 V, -40 C, wcs passives), ss_hot (1.35 V, 85 C, wcs), ff_cold (1.65 V, -40 C, bcs) and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs). The logic supply follows as 1.2, 1.08, 1.08, 1.32 and 1.32 V.
 
 Pins
 ----

@@ -57,7 +57,7 @@ The core (`lna_core`) is drawn, and every row of `signoff/pipcal_lna.toml` simul
 
 The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records).
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF PASS as well. The whole of `.ci/run` took 235 s of wall time on the 8-core machine in the last run, and one `top` run takes 15-17 s of CPU and about 8600 time steps.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF PASS as well. The whole of `.ci/run` took 260 s of wall time on the 8-core machine in the last run (commit e6b65e9, 235 s in the run before), and one `top` run takes 15-17 s of CPU and about 8600 time steps.
 
 The margins are thin where the calibrated current is lowest and highest: 0.17 dB of NF at ss_hot and 0.29 dB of S11 at ff_cold. The calibrated current follows 1/R(rsil), so gm spreads about 3:1 over the corners, and doc/failures.rst records three attempts to gain margin on both rows at once. C_in is tuned with the core's emitter wiring counted, so the bare schematic, which has no wire loads, misses S11 at ff_cold by 0.12 dB. The extraction has no wire resistance, and lead resistance in the emitters and bases would cost NF (row E1 of doc/design_review.rst). The S11 stretch goal at tt is missed by 0.52 dB. A stretch row gates nothing, so signoff prints it as a note.
 
