@@ -1,4 +1,4 @@
-CELLS := lna_core vi_ref bias_dac bias_mirror cal_comparator
+CELLS := lna_core vi_ref bias_dac bias_mirror cal_comparator bypass_switch
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

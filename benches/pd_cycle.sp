@@ -7,6 +7,7 @@ pipcal-lna whole circuit: pd during the search and after done
 * pulse comes after its calibration error window.
 vpd pd_source 0 pwl(0 0 31.5u 0 31.502u {vdd_logic} 37.5u {vdd_logic} 37.502u 0
 + 178.5u 0 178.502u {vdd_logic} 181.5u {vdd_logic} 181.502u 0)
+vbypass bypass_source 0 0
 vport emf 0 0
 
 .save v(pd)

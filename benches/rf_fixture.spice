@@ -7,6 +7,8 @@ vref vref_source 0 0.4
 rref vref_source vref 1k
 vpd pd_source 0 0
 rpd pd_source pd 1k
+vbypass bypass_source 0 0
+rbypass bypass_source bypass 1k
 vcode4 code4_source 0 0
 rcode4 code4_source code4 1k
 vcode3 code3_source 0 0
@@ -24,5 +26,5 @@ rstrobe strobe_source strobe 1k
 ccmp cmp 0 5f
 
 * AMPLIFIER
-xdut vdda vdd_logic 0 vref pd rf_inp rf_inn rf_ct rf_outp rf_outn
-+ code4 code3 code2 code1 code0 half strobe cmp lna_analog
+xdut vdda vdd_logic 0 vref pd bypass rf_inp rf_inn rf_ct rf_outp rf_outn
++ code4 code3 code2 code1 code0 half strobe cmp pd_any lna_analog

@@ -10,6 +10,7 @@ vlogic vlogic 0 {vdd_logic}
 vref_source vref_drive 0 0.4
 rref_source vref_drive vref 1k
 rpd 0 pd 1k
+rbypass 0 bypass 1k
 vrise rise_drive 0 pwl(0 0 5u 0 5.002u {vdd_logic})
 vfall fall_drive 0 pwl(0 {vdd_logic} 5u {vdd_logic} 5.002u 0)
 rcode4 rise_drive code4 1k
@@ -21,8 +22,8 @@ rhalf 0 half 1k
 rstrobe 0 strobe 1k
 
 * ANALOG PART
-xanalog vdda vlogic 0 vref pd rf_inp rf_inn rf_ct rf_outp rf_outn
-+ code4 code3 code2 code1 code0 half strobe cmp lna_analog
+xanalog vdda vlogic 0 vref pd bypass rf_inp rf_inn rf_ct rf_outp rf_outn
++ code4 code3 code2 code1 code0 half strobe cmp pd_any lna_analog
 
 * BALUN AND MIXER
 xbalun port 0 rf_inp rf_inn rf_ct balun

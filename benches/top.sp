@@ -4,6 +4,7 @@ pipcal-lna whole circuit: supplies ramp, calibration with the logic, 27 GHz tone
 * The tone starts after done, at 25 points a period, so that only its 16
 * periods take small steps.
 vpd pd_source 0 0
+vbypass bypass_source 0 0
 .include benches/tone.spice
 
 .control

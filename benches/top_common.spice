@@ -16,11 +16,13 @@ cclk clk 0 20f
 vrst rst_source 0 pwl(0 0 6u 0 6.002u {vdd_logic})
 rrst rst_source rst_n 1k
 crst rst_n 0 20f
-* The including deck drives pd_source and emf.
+* The including deck drives pd_source and emf, and bypass_source where it
+* needs radar mode.
 rpd pd_source pd 1k
+rbypass bypass_source bypass 1k
 
 * AMPLIFIER
-xdut vdda vdd_logic 0 clk vref rst_n pd rf_inp rf_inn rf_ct rf_outp rf_outn pipcal_lna
+xdut vdda vdd_logic 0 clk vref rst_n pd bypass rf_inp rf_inn rf_ct rf_outp rf_outn pipcal_lna
 
 * PORT, BALUN AND MIXER
 rport emf pin 50

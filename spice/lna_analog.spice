@@ -1,12 +1,16 @@
 * pipcal-lna analog part: leaves, load coils and the logic-net buffers
 
-.subckt lna_analog vdda vdd_logic vss vref pd rf_inp rf_inn rf_ct rf_outp rf_outn
-+ code4 code3 code2 code1 code0 half strobe cmp
+.subckt lna_analog vdda vdd_logic vss vref pd bypass rf_inp rf_inn rf_ct rf_outp rf_outn
++ code4 code3 code2 code1 code0 half strobe cmp pd_i
 
 * CORE AND LOAD COILS
-xcore vdda vss vb rf_inp rf_inn rf_ct rf_outp rf_outn lp ln vload lna_core
+* R_drop in the core hangs from the bypass leaf's header at vhead.
+xcore vhead vss vb rf_inp rf_inn rf_ct rf_outp rf_outn lp ln vload lna_core
 xcoilp lp vload vss load_coil
 xcoiln ln vload vss load_coil
+
+* RADAR-MODE BYPASS
+xbypass vdda vss on on_n rf_inp rf_inn rf_outp rf_outn vhead vload bypass_switch
 
 * BIAS CHAIN
 xref vdda vss vref pd_i pd_n iref vi_ref
@@ -24,6 +28,11 @@ xbuf1 b1 code1 vdd_logic vss sg13g2_buf_1
 xbuf0 b0 code0 vdd_logic vss sg13g2_buf_1
 xbufh half_i half vdd_logic vss sg13g2_buf_1
 xbufs strobe_i strobe vdd_logic vss sg13g2_buf_1
-xbufp pd_i pd vdd_logic vss sg13g2_buf_1
+
+* MODE GATES
+* Radar mode zeroes the bias through the pd path, and pd wins over bypass.
+xorpd pd_i pd bypass vdd_logic vss sg13g2_or2_1
 xinvp pd_n pd_i vdd_logic vss sg13g2_inv_1
+xnoron on pd bypass vdd_logic vss sg13g2_nor2b_1
+xinvon on_n on vdd_logic vss sg13g2_inv_1
 .ends lna_analog
