@@ -16,15 +16,14 @@ xcoiln ln vload 0 load_coil
 xmixer rf_outp rf_outn 0 mixer_load
 
 * CALIBRATED BIAS
-* vref across a copy of R_s from bias_mirror (four rsil segments). The replica
-* output of the mirror carries twice the sense current, so vb gets 2 vref / R_s,
-* a quarter of the calibrated core current.
+* vref across R_s in bias_mirror itself. The mirror's supply and idac sit at
+* vref too, so none of its transistors has a voltage across it and vsense
+* carries the resistor's current alone. The replica output of the mirror
+* carries twice the sense current, so vb gets 2 vref / R_s, a quarter of the
+* calibrated core current.
 vref vref 0 0.4
 vsense vref sense 0
-xrs1 sense nr1 0 rsil w=2u l=68.6u b=0
-xrs2 nr1 nr2 0 rsil w=2u l=68.6u b=0
-xrs3 nr2 nr3 0 rsil w=2u l=68.6u b=0
-xrs4 nr3 0 0 rsil w=2u l=68.6u b=0
+xmirror vref 0 vref 0 sense 0 bias_mirror
 fbias 0 vb vsense 2
 
 .save i(vct) i(vsense) v(vb) v(rf_inp) v(rf_outp)

@@ -30,17 +30,15 @@ xbalun port 0 rf_inp rf_inn rf_ct balun
 rport port 0 50
 xmixer rf_outp rf_outn 0 mixer_load
 
-* R_REF COPY
-* Same geometry as the cell's reference resistor, so the ideal current is read at this corner.
-xrcopy rcopy 0 0 rppd w=1u l=70u m=1 b=0
-vrcopy rcopy 0 0.4
-
 .include benches/bench_models.spice
 
 .control
-save v(vref) v(xref.fb) i(viref) i(vrcopy)
+save v(vref) v(xref.fb) i(viref) @n.xref.xrref.nr1[ibody]
 op
-let iref_ideal = -i(vrcopy) * v(vref) / 0.4
+* The ideal current is vref over R_ref, with R_ref read from the cell's own
+* resistor at its operating point.
+let rref = v(xref.fb) / abs(@n.xref.xrref.nr1[ibody])
+let iref_ideal = v(vref) / rref
 let iref_error_pct = 100 * (i(viref) / iref_ideal - 1)
 print iref_error_pct
 
