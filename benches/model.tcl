@@ -56,15 +56,6 @@ proc read_columns {path count} {
     return $result
 }
 
-proc row_at {rows frequency} {
-    foreach row $rows {
-        if {abs([lindex $row 0] - $frequency) < 1e-6 * $frequency} {
-            return $row
-        }
-    }
-    fail "no data row at $frequency Hz"
-}
-
 set transistor_lines {
     ".include spice/lna_analog.spice"
     ".include benches/bench_models.spice"
@@ -90,10 +81,9 @@ set output_bias [lindex [read_words [file join $run bias.txt] output_bias 1] 0]
 set gain_rows [read_columns [file join $run gain.dat] 2]
 set forward [read_columns [file join $run forward.dat] 4]
 set reverse [read_columns [file join $run reverse.dat] 4]
-lassign [row_at $gain_rows $f0] - gain_re gain_im
 lassign [row_at $forward $f0] - y11_re y11_im y21_re y21_im
 lassign [row_at $reverse $f0] - y12_re y12_im y22_re y22_im
-set transistor_gain_db [expr {20 * log10(hypot($gain_re, $gain_im))}]
+set transistor_gain_db [row_gain_db [row_at $gain_rows $f0]]
 
 foreach condition {short resistive reactive open} {
     set rows [read_rows [file join $run noise_$condition.dat] 2]
@@ -174,13 +164,19 @@ run_deck model_small "pipcal-lna model: gain and noise" [list {*}$model_lines $c
 set iip3 [two_tone_iip3 $run model_two_tone [join [list "pipcal-lna model: two tones about 27 GHz" \
     ".include $::env(SIGNOFF_HEADER)" {*}$model_lines $card] \n] $f0 -20.0]
 
-set model_row [row_at [read_columns [file join $run model_gain.dat] 2] $f0]
-set model_gain_db [expr {20 * log10(hypot([lindex $model_row 1], [lindex $model_row 2]))}]
+set model_rows [read_columns [file join $run model_gain.dat] 2]
+set model_gain_db [row_gain_db [row_at $model_rows $f0]]
+
+# BAND EDGES
+# The admittances are taken at 27 GHz, so the model is compared with the
+# transistors at both band edges as well.
+set band_gain_error [band_gain_error $gain_rows $model_rows {24.25e9 29.5e9}]
 
 # FIGURES
 puts [format "output_bias_v = %.4f" $output_bias]
 puts [format "transistor_gain_db = %.4f" $transistor_gain_db]
 puts [format "model_gain_db = %.4f" $model_gain_db]
 puts [format "gain_error_db = %.4f" [expr {abs($model_gain_db - $transistor_gain_db)}]]
+puts [format "band_gain_error_db = %.4f" $band_gain_error]
 puts [format "compression_db = %.4f" [expr {-20 * log10(1 - $compression)}]]
 puts [format "iip3_dbm = %.3f" $iip3]

@@ -88,3 +88,42 @@ proc intercept_dbm {tone_dbm fundamental product} {
     }
     expr {$tone_dbm + 10 * log10($fundamental / $product)}
 }
+
+# GAIN ROWS
+# Rows are {frequency re im} of a complex voltage gain, as the model bench
+# reads them from wrdata files.
+proc row_at {rows frequency} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $frequency) < 1e-6 * $frequency} {
+            return $row
+        }
+    }
+    fail "no data row at $frequency Hz"
+}
+
+proc row_gain_db {row} {
+    if {[llength $row] != 3} {
+        fail "gain row '$row' does not hold a frequency and a complex gain"
+    }
+    foreach value $row {
+        if {![is_number $value]} {
+            fail "gain row '$row': '$value' is not a number"
+        }
+    }
+    set magnitude [expr {hypot([lindex $row 1], [lindex $row 2])}]
+    if {$magnitude <= 0} {
+        fail "gain row '$row' has no gain"
+    }
+    expr {20 * log10($magnitude)}
+}
+
+# Largest |model gain - transistor gain| in dB at the given frequencies.
+proc band_gain_error {transistor_rows model_rows frequencies} {
+    set worst 0.0
+    foreach frequency $frequencies {
+        set model [row_gain_db [row_at $model_rows $frequency]]
+        set transistor [row_gain_db [row_at $transistor_rows $frequency]]
+        set worst [expr {max($worst, abs($model - $transistor))}]
+    }
+    return $worst
+}

@@ -95,6 +95,46 @@ test intercept-floor {products below the resolution fail} -body {
     list $code [string match "*below the transient's resolution*" $output]
 } -result {1 1}
 
+# BAND GAIN ERROR
+# Transistor gain 10 (6 + j8) everywhere. The model is 0.5 dB high at one edge
+# and 0.3 dB low at the other, in both orders, and 3 dB off at 27 GHz, which
+# must not count.
+proc gain_rows {offsets} {
+    set rows {}
+    foreach {ghz offset_db} $offsets {
+        set scale [expr {10 ** ($offset_db / 20.0)}]
+        lappend rows [list [expr {$ghz * 1e9}] [expr {6.0 * $scale}] [expr {8.0 * $scale}]]
+    }
+    return $rows
+}
+set transistor_rows [gain_rows {24.25 0 27 0 29.5 0}]
+
+foreach {name lower upper} {high_low 0.5 -0.3 low_high -0.3 0.5 high_edge_low 0.3 -0.5} {
+    test band_gain_error-$name "the larger edge error is taken, $name" -body {
+        set model_rows [gain_rows [list 24.25 $lower 27 3.0 29.5 $upper]]
+        lassign [run_fit "puts \[band_gain_error {$transistor_rows} {$model_rows} {24.25e9 29.5e9}\]"] code output
+        list $code [expr {abs($output - 0.5) < 1e-9}]
+    } -result {0 1}
+}
+
+test band_gain_error-missing {a band edge missing from the data fails} -body {
+    set model_rows [gain_rows {24 0 27 0 29.5 0}]
+    lassign [run_fit "puts \[band_gain_error {$transistor_rows} {$model_rows} {24.25e9 29.5e9}\]"] code output
+    list $code [string match "*no data row at 24.25e9 Hz*" $output]
+} -result {1 1}
+
+test band_gain_error-garbled {a gain that is not a number fails} -body {
+    set model_rows [list {24.25e9 6.0 8.0} {29.5e9 nan 8.0}]
+    lassign [run_fit "puts \[band_gain_error {$transistor_rows} {$model_rows} {24.25e9 29.5e9}\]"] code output
+    list $code [string match "*is not a number*" $output]
+} -result {1 1}
+
+test band_gain_error-zero {a zero gain fails} -body {
+    set model_rows [list {24.25e9 6.0 8.0} {29.5e9 0.0 0.0}]
+    lassign [run_fit "puts \[band_gain_error {$transistor_rows} {$model_rows} {24.25e9 29.5e9}\]"] code output
+    list $code [string match "*has no gain*" $output]
+} -result {1 1}
+
 # BENCH
 test model-no-run-folder {the model bench fails without a run folder} -body {
     set saved {}

@@ -15,7 +15,7 @@ let output_bias = (v(rf_outp) + v(rf_outn)) / 2
 echo "output_bias $&output_bias" > bias.txt
 
 * GAIN AND NOISE
-ac lin 16 20e9 35e9
+ac lin 61 20e9 35e9
 let gain = 2 * (v(rf_outp) - v(rf_outn))
 wrdata gain.dat real(gain) imag(gain)
 noise v(rf_outp, rf_outn) vport lin 16 20e9 35e9
