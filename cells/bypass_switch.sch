@@ -20,25 +20,25 @@ T {SERIES SWITCH, P SIDE} 200 -900 0 0 0.4 0.4 {}
 N 100 -700 420 -700 {lab=rf_outp}
 N 420 -700 420 -660 {lab=rf_outp}
 C {sg13g2_pr/cap_cmim.sym} 420 -630 0 0 {name=CBP
-w=25.8u
-l=25.8u
+w=18.2u
+l=18.2u
 model=cap_cmim
 spiceprefix=X}
-T {1 pF: 6 ohm at 27 GHz, blocks the 1.3 V collector level} 460 -650 0 0 0.2 0.2 {}
+T {0.5 pF: 12 ohm at 27 GHz, a small bottom plate on the collector} 460 -650 0 0 0.2 0.2 {}
 N 420 -600 420 -530 {lab=sw_p}
 C {lab_wire.sym} 420 -560 0 0 {name=l1 lab=sw_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=MSP
-w=40u
+w=4u
 l=0.13u
-ng=8
-as=8.35e-12
-ad=8.35e-12
-ps=4.834e-05
-pd=4.834e-05
+ng=2
+as=1.06e-12
+ad=1.06e-12
+ps=7.06e-06
+pd=7.06e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-T {40 um: on-resistance against radar gain, off C against LNA gain} 460 -520 0 0 0.2 0.2 {}
+T {4 um: each um adds about 1 fF at the collector; radar gain stays above -7.1 dB at ss} 460 -520 0 0 0.2 0.2 {}
 N 420 -500 440 -500 {lab=vss}
 C {lab_pin.sym} 440 -500 2 0 {name=l2 lab=vss}
 N 420 -470 420 -400 {lab=rf_inp}
@@ -62,25 +62,25 @@ T {SERIES SWITCH, N SIDE} 1500 -900 0 0 0.4 0.4 {}
 N 1580 -700 1900 -700 {lab=rf_outn}
 N 1580 -700 1580 -660 {lab=rf_outn}
 C {sg13g2_pr/cap_cmim.sym} 1580 -630 0 0 {name=CBN
-w=25.8u
-l=25.8u
+w=18.2u
+l=18.2u
 model=cap_cmim
 spiceprefix=X}
-T {1 pF: 6 ohm at 27 GHz, blocks the 1.3 V collector level} 1620 -650 0 0 0.2 0.2 {}
+T {0.5 pF: 12 ohm at 27 GHz, a small bottom plate on the collector} 1620 -650 0 0 0.2 0.2 {}
 N 1580 -600 1580 -530 {lab=sw_n}
 C {lab_wire.sym} 1580 -560 0 0 {name=l4 lab=sw_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -500 0 1 {name=MSN
-w=40u
+w=4u
 l=0.13u
-ng=8
-as=8.35e-12
-ad=8.35e-12
-ps=4.834e-05
-pd=4.834e-05
+ng=2
+as=1.06e-12
+ad=1.06e-12
+ps=7.06e-06
+pd=7.06e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-T {40 um: as MSP} 1620 -520 0 0 0.2 0.2 {}
+T {4 um: as MSP} 1620 -520 0 0 0.2 0.2 {}
 N 1560 -500 1580 -500 {lab=vss}
 C {lab_pin.sym} 1560 -500 0 0 {name=l5 lab=vss}
 N 1580 -470 1580 -400 {lab=rf_inn}
@@ -104,26 +104,26 @@ T {TERMINATION} 900 -560 0 0 0.4 0.4 {}
 N 560 -400 700 -400 {lab=rf_inp}
 C {sg13g2_pr/rppd.sym} 730 -400 1 0 {name=RTP
 w=20u
-l=0.65u
+l=0.3u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {12 ohm: most of the radar-mode termination} 680 -460 0 0 0.2 0.2 {}
+T {rppd share of the radar-mode termination, kept short because its noise reaches the emitter through MT's off C} 680 -460 0 0 0.2 0.2 {}
 N 760 -400 980 -400 {lab=term_p}
 C {lab_wire.sym} 880 -400 0 0 {name=l7 lab=term_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MT
-w=40u
+w=20u
 l=0.13u
-ng=8
-as=8.35e-12
-ad=8.35e-12
-ps=4.834e-05
-pd=4.834e-05
+ng=4
+as=4.55e-12
+ad=4.55e-12
+ps=2.682e-05
+pd=2.682e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-T {40 um at the virtual ground: a small share of the termination} 1060 -330 0 0 0.2 0.2 {}
+T {20 um: radar S11 below -8 dB at ff_cold for about 10 fF more at each emitter} 1060 -330 0 0 0.2 0.2 {}
 N 1020 -300 1040 -300 {lab=vss}
 C {lab_pin.sym} 1040 -300 2 0 {name=l8 lab=vss}
 N 980 -400 1020 -400 {lab=term_p}
@@ -135,12 +135,12 @@ N 1200 -400 1240 -400 {lab=term_n}
 C {lab_wire.sym} 1120 -250 0 0 {name=l9 lab=term_n}
 C {sg13g2_pr/rppd.sym} 1270 -400 1 0 {name=RTN
 w=20u
-l=0.65u
+l=0.3u
 b=0
 body=vss
 model=rppd
 spiceprefix=X}
-T {12 ohm: as RTP} 1240 -460 0 0 0.2 0.2 {}
+T {as RTP} 1240 -460 0 0 0.2 0.2 {}
 N 1300 -400 1440 -400 {lab=rf_inn}
 N 980 -300 920 -300 {lab=gate_t}
 C {lab_wire.sym} 940 -300 0 0 {name=l10 lab=gate_t}
@@ -203,70 +203,70 @@ C {lab_pin.sym} 660 40 2 0 {name=l14 lab=gate_n}
 T {GATE CLAMPS} 900 -260 0 0 0.4 0.4 {}
 T {On in LNA mode only: each open switch's gate is an AC ground.} 900 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MCP
-w=4u
+w=40u
 l=0.13u
-ng=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06
+ng=8
+as=8.35e-12
+ad=8.35e-12
+ps=4.834e-05
+pd=4.834e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-T {4 um} 940 -70 0 0 0.2 0.2 {}
+T {40 um: a quiet gate, the clamp's noise reaches the emitter through Cgs} 940 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -130 2 0 {name=l15 lab=gate_p}
 C {lab_pin.sym} 880 -100 0 0 {name=l16 lab=on_n}
 C {lab_pin.sym} 920 -70 2 0 {name=l17 lab=vss}
 C {lab_pin.sym} 920 -100 2 0 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MCT
-w=4u
+w=40u
 l=0.13u
-ng=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06
+ng=8
+as=8.35e-12
+ad=8.35e-12
+ps=4.834e-05
+pd=4.834e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-T {4 um} 1140 -70 0 0 0.2 0.2 {}
+T {40 um: as MCP} 1140 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -130 2 0 {name=l19 lab=gate_t}
 C {lab_pin.sym} 1080 -100 0 0 {name=l20 lab=on_n}
 C {lab_pin.sym} 1120 -70 2 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1120 -100 2 0 {name=l22 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MCN
-w=4u
+w=40u
 l=0.13u
-ng=1
-as=1.36e-12
-ad=1.36e-12
-ps=8.68e-06
-pd=8.68e-06
+ng=8
+as=8.35e-12
+ad=8.35e-12
+ps=4.834e-05
+pd=4.834e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-T {4 um} 1340 -70 0 0 0.2 0.2 {}
+T {40 um: as MCP} 1340 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -130 2 0 {name=l23 lab=gate_n}
 C {lab_pin.sym} 1280 -100 0 0 {name=l24 lab=on_n}
 C {lab_pin.sym} 1320 -70 2 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1320 -100 2 0 {name=l26 lab=vss}
 
 T {LOAD HEADER} 200 -1420 0 0 0.4 0.4 {}
-T {Thick oxide: its gate swings the whole of vdda.} 200 -1390 0 0 0.2 0.2 {}
+T {Thin oxide: in LNA mode its gate sits near 0.23 vdda, so the gate-to-channel voltage stays below 1.32 V at 1.65 V.} 200 -1390 0 0 0.2 0.2 {}
 N 100 -1300 720 -1300 {lab=vdda}
 N 720 -1300 720 -1230 {lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -1200 0 0 {name=MH
-w=400u
-l=0.45u
-ng=40
-as=7.75e-11
-ad=7.75e-11
-ps=4.255e-04
-pd=4.255e-04
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1200 0 0 {name=MH
+w=350u
+l=0.13u
+ng=70
+as=6.725e-11
+ad=6.725e-11
+ps=3.819e-04
+pd=3.819e-04
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
-model=sg13_hv_pmos
+model=sg13_lv_pmos
 spiceprefix=X}
-T {400 um: about 20 mV at the core current} 760 -1220 0 0 0.2 0.2 {}
+T {350 um: 19 mV at the highest calibrated current (ff_cold)} 760 -1220 0 0 0.2 0.2 {}
 N 720 -1200 740 -1200 {lab=vdda}
 C {lab_pin.sym} 740 -1200 2 0 {name=l27 lab=vdda}
 N 720 -1170 720 -1100 {lab=vhead}
@@ -275,15 +275,15 @@ N 680 -1200 560 -1200 {lab=head_gate}
 C {lab_wire.sym} 600 -1200 0 0 {name=l28 lab=head_gate}
 C {sg13g2_pr/rhigh.sym} 400 -1230 0 0 {name=RHU
 w=0.5u
-l=36.8u
+l=28.7u
 b=0
 body=vss
 model=rhigh
 spiceprefix=X}
-T {100 kOhm pull-up: header off in radar mode} 200 -1280 0 0 0.2 0.2 {}
+T {78 kOhm pull-up: header off in radar mode} 200 -1280 0 0 0.2 0.2 {}
 N 400 -1300 400 -1260 {lab=vdda}
 N 400 -1200 560 -1200 {lab=head_gate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -1100 0 0 {name=MHD
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -1050 0 0 {name=MHD
 w=2u
 l=0.45u
 ng=1
@@ -294,11 +294,21 @@ pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_hv_nmos
 spiceprefix=X}
-T {2 um: pulls the header gate to vss} 180 -1060 0 0 0.2 0.2 {}
-N 400 -1200 400 -1130 {lab=head_gate}
-C {lab_pin.sym} 360 -1100 0 0 {name=l29 lab=on_n}
-C {lab_pin.sym} 400 -1100 2 0 {name=l30 lab=vss}
-C {lab_pin.sym} 400 -1070 0 0 {name=l31 lab=vss}
+T {2 um thick oxide: its drain reaches vdda in radar mode} 180 -1010 0 0 0.2 0.2 {}
+N 400 -1200 400 -1170 {lab=head_gate}
+C {sg13g2_pr/rhigh.sym} 400 -1140 0 0 {name=RHD
+w=0.5u
+l=8.1u
+b=0
+body=vss
+model=rhigh
+spiceprefix=X}
+T {22 kOhm: head_gate at 0.23 vdda in LNA mode} 430 -1150 0 0 0.2 0.2 {}
+N 400 -1110 400 -1080 {lab=head_foot}
+C {lab_wire.sym} 400 -1095 0 0 {name=l54 lab=head_foot}
+C {lab_pin.sym} 360 -1050 0 0 {name=l29 lab=on_n}
+C {lab_pin.sym} 400 -1050 2 0 {name=l30 lab=vss}
+C {lab_pin.sym} 400 -1020 0 0 {name=l31 lab=vss}
 
 T {VLOAD HOLD} 1200 -1420 0 0 0.4 0.4 {}
 T {In radar mode the divider holds vload near its LNA-mode level, so VCE and the mixer's input stay put.} 1200 -1390 0 0 0.2 0.2 {}
@@ -371,14 +381,14 @@ C {lab_pin.sym} 2700 -1330 0 0 {name=l42 lab=rf_outn}
 C {lab_pin.sym} 2700 -1270 0 0 {name=l43 lab=vss}
 T {collector bus to the core} 2680 -1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 -1100 0 0 {name=Cwire_swp
-C=10f
+C=6f
 model=cparasitic
 spiceprefix=X}
 C {lab_pin.sym} 2100 -1130 0 0 {name=l44 lab=sw_p}
 C {lab_pin.sym} 2100 -1070 0 0 {name=l45 lab=vss}
 T {MIM bottom plate and strap} 2080 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2300 -1100 0 0 {name=Cwire_swn
-C=10f
+C=6f
 model=cparasitic
 spiceprefix=X}
 C {lab_pin.sym} 2300 -1130 0 0 {name=l46 lab=sw_n}

@@ -266,11 +266,11 @@ N 1500 -340 1770 -340 {lab=rf_inp}
 N 1830 -340 2100 -340 {lab=rf_inn}
 N 2100 -340 2100 -400 {lab=rf_inn}
 C {sg13g2_pr/cap_cmim.sym} 1800 -340 3 0 {name=CIN
-w=9.8u
-l=9.8u
+w=9.6u
+l=9.6u
 model=cap_cmim
 spiceprefix=X}
-T {145 fF: with the drawn emitter wiring, about 10 fF across, sets the match} 1700 -320 0 0 0.2 0.2 {}
+T {139 fF: with the drawn emitter wiring and the bypass leaf's switches, sets the match} 1700 -320 0 0 0.2 0.2 {}
 
 T {BASE BIAS} 1720 -800 0 0 0.4 0.4 {}
 N 1320 -720 1420 -720 {lab=vb}
