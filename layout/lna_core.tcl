@@ -27,8 +27,8 @@ set rl_y 1.45                    ;# body of the upper load resistor, its rf_outp
 set row_y 7.34                   ;# emitter line; collectors face the channel
 set near_track {0.95 1.75}       ;# Metal3 rf_inp bus, from the emitter line
 set far_track {2.75 3.55}        ;# Metal4 rf_inn bus
-set base_n_track {4.0 4.9}       ;# Metal2 base buses, widened against their resistance, spread to keep base_p and base_n apart
-set base_p_track {5.9 6.9}
+set base_n_track {4.0 4.4}       ;# Metal2 base buses, spread to keep base_p and base_n apart
+set base_p_track {5.9 6.3}
 set base_r_track {8.2 8.6}
 set pad {3.3 2.5}                ;# collector via pads, below the emitter line
 set vb_line {23.0 23.8}          ;# Metal5 above the input capacitor
@@ -227,7 +227,7 @@ set rb_x [expr {-$edge - 9.5}]
 set cc_right [expr {$rb_x - 3.0}]                                 ;# right edge of its Metal5 plate
 set cc_plate [expr {$cc_side + 1.2}]
 set ring_inner [expr {$cc_right - $cc_plate - 1.0}]
-set rb_y [expr {$row_y + [lindex $base_n_track 1] + 0.18}]
+set rb_y [expr {$row_y + [lindex $base_n_track 0] + 0.58}]
 set rb_top [expr {$rb_y + [lindex $rb_size 1] + 0.43}]
 
 proc track {name} {
@@ -348,22 +348,11 @@ proc draw_half {} {
     set first_a [expr {[tcl::mathfunc::min {*}$columns(A)] + [npn $::pair_nx strip] - 1.0}]
     rect m2 [lindex $stack_x 0] $bn0 $last_b $bn1
     rect m2 $first_a $bp0 [expr {-[lindex $bn_x 0]}] $bp1
-
-    # The Metal2 feed from the coupling capacitor is doubled on Metal4 up to
-    # the riser between the rows.
-    rect m4 [lindex $stack_x 1] $bn0 [lindex $bn_x 1] $bn1
-    cut via3 [expr {[lindex $bn_x 0] + 0.06}] [expr {$bn0 + 0.06}] [expr {[lindex $bn_x 1] - 0.06}] [expr {$bn1 - 0.06}]
     rect m2 [lindex $br_x 0] $br0 [expr {-[lindex $br_x 0]}] $br1
     lassign $bn_x left right
     rect m3 $left [expr {-$bp1}] $right $bn1
     cut via2 [expr {$left + 0.05}] [expr {$bn0 + 0.05}] [expr {$right - 0.05}] [expr {$bn1 - 0.05}]
     cut via2 [expr {$left + 0.05}] [expr {-$bp1 + 0.05}] [expr {$right - 0.05}] [expr {-$bp0 - 0.05}]
-
-    # A wider Metal5 strap on the riser between the rows, widened outwards
-    rect m5 [expr {$left - 1.0}] [expr {-$bp1}] $right $bn1
-    cut via4 [expr {$left + 0.06}] [expr {$bn0 + 0.06}] [expr {$right - 0.06}] [expr {$bn1 - 0.06}]
-    cut via3 [expr {$left + 0.06}] [expr {-$bp1 + 0.06}] [expr {$right - 0.06}] [expr {-$bp0 - 0.06}]
-    cut via4 [expr {$left + 0.06}] [expr {-$bp1 + 0.06}] [expr {$right - 0.06}] [expr {-$bp0 - 0.06}]
     lassign $br_x left right
     rect m3 $left [expr {-$br1}] $right $br1
     cut via2 [expr {$left + 0.05}] [expr {$br0 + 0.05}] [expr {$right - 0.05}] [expr {$br1 - 0.05}]
