@@ -1,0 +1,95 @@
+pipcal-lna radar mode: two-tone IIP3 and switch stress at 27 GHz
+.include spice/lna_analog.spice
+.include benches/bench_models.spice
+.include benches/rf_fixture.spice
+
+* TONE LEVELS
+* Available power at the 50 ohm port, per tone. An EMF of amplitude A gives
+* A^2 / 400 W, so A = sqrt(0.4 * 10^(dBm / 10)).
+.param tone_dbm = -15
+.param stress_dbm = 0
+.param two_tone = 1
+
+* PORT, BALUN AND MIXER
+* Tones at 26.5 and 27.5 GHz put both third-order products on multiples of
+* 0.5 GHz, so a 2 ns window holds whole periods of all four. The stress tone
+* takes the place of both when two_tone is 0.
+vtonea emf tone_ab sin(0 {two_tone * sqrt(0.4 * pow(10, tone_dbm / 10))} 26.5e9)
+vtoneb tone_ab tone_b sin(0 {two_tone * sqrt(0.4 * pow(10, tone_dbm / 10))} 27.5e9)
+vstress tone_b 0 sin(0 {(1 - two_tone) * sqrt(0.4 * pow(10, stress_dbm / 10))} 27e9)
+rport emf pin 50
+xbalun pin 0 rf_inp rf_inn rf_ct balun
+xmixer rf_outp rf_outn 0 mixer_load
+
+.save v(vdd_logic) v(rf_inp) v(rf_inn) v(rf_outp) v(rf_outn)
+.save v(xdut.xbypass.sw_p) v(xdut.xbypass.sw_n) v(xdut.xbypass.term_p) v(xdut.xbypass.term_n)
+.save v(xdut.xbypass.gate_p) v(xdut.xbypass.gate_n) v(xdut.xbypass.gate_t)
+
+.control
+op
+let level = v(vdd_logic)
+set high = "$&level"
+
+* TWO TONES
+* One transient of 2.5 ns for each level. The first 0.5 ns lets the balun
+* and the load ring out, and the output is then put on a uniform 0.5 ps
+* grid, so that the 4000 samples from 0.5 ns on span exactly 2 ns and a mean
+* over them is a single-bin DFT. At 1 ps steps the simulator's own IM3 floor
+* sits near -105 dBV, about where the products are at -20 dBm. reset
+* reloads the deck, so radar mode is set again after it.
+set first = 1
+foreach tone_level -30 -25
+  alterparam tone_dbm = $tone_level
+  reset
+  alter vbypass dc = $high
+  tran 0.5p 2.5n 0 0.5p
+  let output = v(rf_outp) - v(rf_outn)
+  linearize output
+  let samples = output[1000, 4999]
+  let moments = time[1000, 4999]
+  let frequencies = 25.5e9 + 1e9 * vector(4)
+  let amplitudes = vector(4)
+  foreach k 0 1 2 3
+    let omega = 2 * pi * frequencies[$k]
+    let amplitudes[$k] = 2 * sqrt(mean(samples * cos(omega * moments))^2 + mean(samples * sin(omega * moments))^2)
+  end
+  let fundamental_db = (db(amplitudes[1]) + db(amplitudes[2])) / 2
+  let im3_db = max(db(amplitudes[0]), db(amplitudes[3]))
+  let iip3_level_dbm = ($tone_level) + (fundamental_db - im3_db) / 2
+  if $first
+    let available_db = db(sqrt(0.4 * 10^(($tone_level) / 10)) / 2)
+    let tone_gain_db = fundamental_db - available_db
+    print tone_gain_db
+    set first_level = $tone_level
+    set first_im3 = "$&im3_db"
+    set first_iip3 = "$&iip3_level_dbm"
+    set first = 0
+  else
+    let im3_slope = (im3_db - ($first_im3)) / (($tone_level) - ($first_level))
+    print im3_slope
+    if (im3_slope ge 2.7) * (im3_slope le 3.3)
+      let iip3_dbm = $first_iip3
+      print iip3_dbm
+    else
+      echo "bypass_tone: IM3 rises by $&im3_slope dB per dB between $first_level and $tone_level dBm, outside 3 +- 0.3, so no IIP3 is given"
+    end
+  end
+end
+
+* SWITCH STRESS
+* One tone at stress_dbm. Every switch's gate against both ends of its
+* channel, and the lowest level on any channel end, from 0.5 ns on.
+alterparam two_tone = 0
+reset
+alter vbypass dc = $high
+tran 1p 2.5n 0 1p
+let stress_p = max(abs(v(xdut.xbypass.gate_p) - v(rf_inp)), abs(v(xdut.xbypass.gate_p) - v(xdut.xbypass.sw_p)))
+let stress_n = max(abs(v(xdut.xbypass.gate_n) - v(rf_inn)), abs(v(xdut.xbypass.gate_n) - v(xdut.xbypass.sw_n)))
+let stress_t = max(abs(v(xdut.xbypass.gate_t) - v(xdut.xbypass.term_p)), abs(v(xdut.xbypass.gate_t) - v(xdut.xbypass.term_n)))
+let stress = max(max(stress_p, stress_n), stress_t)
+let channel_ends = min(min(v(rf_inp), v(rf_inn)), min(v(xdut.xbypass.sw_p), v(xdut.xbypass.sw_n)))
+let channel = min(channel_ends, min(v(xdut.xbypass.term_p), v(xdut.xbypass.term_n)))
+meas tran stress_max_v max stress from=0.5n to=2.5n
+meas tran channel_min_v min channel from=0.5n to=2.5n
+.endc
+.end
