@@ -6,7 +6,7 @@ pipcal-lna radar mode: two-tone IIP3 and switch stress at 27 GHz
 * TONE LEVELS
 * Available power at the 50 ohm port, per tone. An EMF of amplitude A gives
 * A^2 / 400 W, so A = sqrt(0.4 * 10^(dBm / 10)).
-.param tone_dbm = -15
+.param tone_dbm = -30
 .param stress_dbm = 0
 .param two_tone = 1
 
@@ -35,8 +35,10 @@ set high = "$&level"
 * and the load ring out, and the output is then put on a uniform 0.5 ps
 * grid, so that the 4000 samples from 0.5 ns on span exactly 2 ns and a mean
 * over them is a single-bin DFT. At 1 ps steps the simulator's own IM3 floor
-* sits near -105 dBV, about where the products are at -20 dBm. reset
-* reloads the deck, so radar mode is set again after it.
+* sits near -105 dBV, about where the products are at -20 dBm. The levels
+* stay low because the IM3 slope falls below 2.7 from about -15 dBm, where
+* an expanding term starts to cancel the compressing one. reset reloads the
+* deck, so radar mode is set again after it.
 set first = 1
 foreach tone_level -30 -25
   alterparam tone_dbm = $tone_level
