@@ -11,6 +11,12 @@ xbalun pin 0 rf_inp rf_inn balun_ct balun
 vcore balun_ct rf_ct 0
 xmixer rf_outp rf_outn 0 mixer_load
 
+* LNA-MODE LEVELS
+* The levels are held as the values of two idle sources, because string
+* copies of them came back garbled after the next transient.
+vlevelp levelp 0 0
+vleveln leveln 0 0
+
 .save v(vdd_logic) v(vref) v(xdut.vsense) v(xdut.vb) v(xdut.xcore.emitter_r_1)
 .save v(rf_inp) v(rf_inn) v(rf_outp) v(rf_outn)
 .save v(xmixer.collp) v(xmixer.colln) v(xmixer.tail_node)
@@ -31,12 +37,9 @@ let lna_outp = unset
 let lna_outn = unset
 meas tran lna_outp avg v(rf_outp) from=10u to=20u
 meas tran lna_outn avg v(rf_outn) from=10u to=20u
-if (lna_outp lt unset) * (lna_outn lt unset)
-  set lna_read = 1
-  set lna_level_p = "$&lna_outp"
-  set lna_level_n = "$&lna_outn"
-else
-  set lna_read = 0
+alter vlevelp dc = $&lna_outp
+alter vleveln dc = $&lna_outn
+if (lna_outp eq unset) + (lna_outn eq unset)
   echo "bypass: the LNA-mode output levels could not be read"
 end
 
@@ -70,8 +73,8 @@ if radar_supply lt unset
 else
   echo "bypass: the radar-mode supply current could not be read"
 end
-if $lna_read * (radar_outp lt unset) * (radar_outn lt unset)
-  let output_step_v = max(abs(radar_outp - $lna_level_p), abs(radar_outn - $lna_level_n))
+if (@vlevelp[dc] lt unset) * (@vleveln[dc] lt unset) * (radar_outp lt unset) * (radar_outn lt unset)
+  let output_step_v = max(abs(radar_outp - @vlevelp[dc]), abs(radar_outn - @vleveln[dc]))
   print output_step_v
 else
   echo "bypass: the output step could not be read"
