@@ -146,16 +146,16 @@ N 980 -300 920 -300 {lab=gate_t}
 C {lab_wire.sym} 940 -300 0 0 {name=l10 lab=gate_t}
 
 T {GATE DRIVE} 200 -260 0 0 0.4 0.4 {}
-T {The closed switches' gates sit at 0.94 vdd_logic, so that the gate-to-channel voltage keeps a margin below 1.32 V at the fast corners.} 200 -230 0 0 0.2 0.2 {}
+T {The closed switches' gates sit at 0.9 vdd_logic, so that the gate-to-channel voltage keeps about 50 mV below 1.32 V with a 0 dBm tone at the fast corners.} 200 -230 0 0 0.2 0.2 {}
 N 100 -160 200 -160 {lab=on}
 C {sg13g2_pr/rhigh.sym} 230 -160 1 0 {name=RVT
 w=0.5u
-l=3.68u
+l=6.5u
 b=0
 body=vss
 model=rhigh
 spiceprefix=X}
-T {10 kOhm} 200 -130 0 0 0.2 0.2 {}
+T {18 kOhm} 200 -130 0 0 0.2 0.2 {}
 N 260 -160 400 -160 {lab=vgate}
 C {lab_wire.sym} 330 -160 0 0 {name=l11 lab=vgate}
 C {sg13g2_pr/rhigh.sym} 400 -100 0 0 {name=RVB
@@ -165,7 +165,7 @@ b=0
 body=vss
 model=rhigh
 spiceprefix=X}
-T {160 kOhm: vgate 0.94 of on} 430 -90 0 0 0.2 0.2 {}
+T {160 kOhm: vgate 0.9 of on} 430 -90 0 0 0.2 0.2 {}
 N 400 -130 400 -160 {lab=vgate}
 N 400 -70 400 100 {lab=vss}
 N 100 100 400 100 {lab=vss}
