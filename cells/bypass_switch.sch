@@ -38,7 +38,7 @@ pd=7.06e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=1 as=@as ad=@ad ps=@ps pd=@pd"
 model=sg13_lv_nmos
 spiceprefix=X}
-T {4 um: each um adds about 1 fF at the collector; radar gain stays above -7.1 dB at ss} 460 -520 0 0 0.2 0.2 {}
+T {4 um: each um adds about 1 fF at the collector; radar gain -8.6 dB at worst (ss_hot)} 460 -520 0 0 0.2 0.2 {}
 N 420 -500 440 -500 {lab=vss}
 C {lab_pin.sym} 440 -500 2 0 {name=l2 lab=vss}
 N 420 -470 420 -400 {lab=rf_inp}
