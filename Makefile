@@ -154,7 +154,17 @@ flow_picture: flow
 VREF_STEPS := 0.394,0.395,0.396,0.397,0.398,0.399,0.400,0.401,0.402,0.403,0.404,0.405,0.406
 TEMP_STEPS := 18,19,20,21,22,23,24,25,26,27,28,29,30,31,32,33,34,35,36
 
-.PHONY: vref_step tone_gain plots
+# LEAD RESISTANCE
+# Outside CI, recorded in the design review findings (M2). The extraction is
+# capacitance only, so the estimated lead resistances of the drawn core (a
+# side: emitter, base, collector, in ohm) are added to a noise run's core.
+LEADS := 2.6 8.7 0.3
+
+leads: all
+	signoff sim $(CONFIG) noise --corner ss_hot --samples 0 --out build/signoff/leads
+	tclsh benches/leads.tcl build/signoff/leads ss_hot $(LEADS)
+
+.PHONY: vref_step tone_gain plots leads
 
 vref_step: all
 	signoff sim $(CONFIG) top --corner tt --samples 0 -j 3 --at vref_level=$(VREF_STEPS) \
