@@ -57,4 +57,4 @@ if {[catch {run_ngspice $folder leads [read_text [file join $folder run.sp]]} me
 }
 puts "leads: emitter $emitter ohm, base $base ohm, collector $collector ohm a side at $corner"
 set ::env(SIGNOFF_DIR) $folder
-puts -nonewline [exec tclsh [file join [file dirname [info script]] .. scripts nf.tcl]]
+puts [exec tclsh [file join [file dirname [info script]] .. scripts nf.tcl]]
