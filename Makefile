@@ -110,7 +110,7 @@ review: all
 # CROSSINGS
 # Run by hand before the corners count as closed, and recorded in doc/crossings.rst.
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
-CROSSING_BENCHES := ac noise sparam cm_kick vi_loop op_ratio settle top top_pd
+CROSSING_BENCHES := ac noise sparam cm_kick vi_loop op_ratio settle top top_pd bypass bypass_sparam bypass_tone bypass_cycle
 
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
