@@ -181,20 +181,23 @@ tone_gain: all
 # The RF curves come from plot-only decks, so the rows keep their own sweeps.
 PLOTS := build/signoff/plots
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_high_wcs
-PLOT_PNGS := doc/gain.png doc/nf.png doc/s11.png doc/stability.png doc/calibration.png
+PLOT_PNGS := doc/gain.png doc/nf.png doc/s11.png doc/stability.png doc/calibration.png doc/radar.png
 
 plots: all
 	command -v gnuplot >/dev/null || { apt-get update -qq && \
 		apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null; }
-	signoff sim plots/plots.toml rf_sweep sparam --corner $$(echo $(PLOT_CORNERS) | tr ' ' ,) --samples 0 -j 3 \
-		--out $(PLOTS)/rf
+	signoff sim plots/plots.toml rf_sweep sparam radar_sweep bypass_sparam --corner $$(echo $(PLOT_CORNERS) | tr ' ' ,) \
+		--samples 0 -j 3 --out $(PLOTS)/rf
 	signoff sim plots/plots.toml top --corner tt --samples 0 --out $(PLOTS)/top
 	@for corner in $(PLOT_CORNERS); do \
-		for data in rf_sweep/$$corner/gain.dat rf_sweep/$$corner/nf.dat sparam/$$corner/sparam.dat; do \
+		for data in rf_sweep/$$corner/gain.dat rf_sweep/$$corner/nf.dat radar_sweep/$$corner/gain.dat \
+			sparam/$$corner/sparam.dat bypass_sparam/$$corner/sparam.dat; do \
 			test -s $(PLOTS)/rf/spec/$$data || { echo "plots: no $(PLOTS)/rf/spec/$$data" >&2; exit 1; }; \
 		done; \
-		tclsh scripts/sparam_curves.tcl $(PLOTS)/rf/spec/sparam/$$corner/sparam.dat \
-			$(PLOTS)/rf/spec/sparam/$$corner/stability.dat || exit 1; \
+		for bench in sparam bypass_sparam; do \
+			tclsh scripts/sparam_curves.tcl $(PLOTS)/rf/spec/$$bench/$$corner/sparam.dat \
+				$(PLOTS)/rf/spec/$$bench/$$corner/stability.dat || exit 1; \
+		done; \
 	done
 	test -s $(PLOTS)/top/spec/top/tt/calibration.dat
 	rm -f $(PLOT_PNGS)

@@ -53,6 +53,29 @@ plot for [i = 1:words(corners)] curve("sparam", word(corners, i), "stability.dat
 unset logscale x
 set autoscale y
 
+# BOTH MODES
+# LNA mode is drawn solid and radar mode dashed, in one colour for each corner.
+set output "doc/radar.png"
+set terminal pngcairo noenhanced size 900,400 font "sans,9" linewidth 1.2
+set multiplot layout 1,2 title "LNA mode (solid) and radar mode (dashed)\nextracted core, bypass leaf and bias from their schematics, ".corner_list
+set xrange [20:35]
+set xlabel "frequency (GHz)"
+set title "Voltage gain, port EMF/2 to the mixer input"
+set ylabel "gain (dB)"
+eval band_edges
+plot for [i = 1:words(corners)] curve("rf_sweep", word(corners, i), "gain.dat") using ($1 / 1e9):2 with lines linecolor i title word(corners, i), \
+     for [i = 1:words(corners)] curve("radar_sweep", word(corners, i), "gain.dat") using ($1 / 1e9):2 with lines linecolor i dashtype 2 notitle, \
+     -10 with lines dashtype 3 linecolor rgb "black" title "radar, at least -10 dB"
+set title "S11, 100 ohm differential output port"
+set ylabel "S11 (dB)"
+plot for [i = 1:words(corners)] curve("sparam", word(corners, i), "stability.dat") using ($1 / 1e9):2 with lines linecolor i title word(corners, i), \
+     for [i = 1:words(corners)] curve("bypass_sparam", word(corners, i), "stability.dat") using ($1 / 1e9):2 with lines linecolor i dashtype 2 notitle, \
+     -7 with lines dashtype 3 linecolor rgb "black" title "at most -7 dB"
+unset arrow
+unset multiplot
+set terminal pngcairo noenhanced size 640,400 font "sans,9" linewidth 1.2
+set autoscale y
+
 # CALIBRATION
 # calibration.dat holds time and value pairs of vsense, vref, the code and half.
 calibration = sprintf("%s/calibration.dat", top)
