@@ -38,7 +38,9 @@ set high = "$&level"
 * sits near -105 dBV, about where the products are at -20 dBm. The levels
 * stay low because the IM3 slope falls below 2.7 from about -15 dBm, where
 * an expanding term starts to cancel the compressing one. reset reloads the
-* deck, so radar mode is set again after it.
+* deck, so radar mode is set again after it. String copies of results came
+* back garbled after a later transient in another bench, so the first level's
+* results wait in the const plot.
 set first = 1
 foreach tone_level -30 -25
   alterparam tone_dbm = $tone_level
@@ -63,14 +65,17 @@ foreach tone_level -30 -25
     let tone_gain_db = fundamental_db - available_db
     print tone_gain_db
     set first_level = $tone_level
-    set first_im3 = "$&im3_db"
-    set first_iip3 = "$&iip3_level_dbm"
+    set level_plot = $curplot
+    setplot const
+    let first_im3 = {$level_plot}.im3_db
+    let first_iip3 = {$level_plot}.iip3_level_dbm
+    setplot $level_plot
     set first = 0
   else
-    let im3_slope = (im3_db - ($first_im3)) / (($tone_level) - ($first_level))
+    let im3_slope = (im3_db - const.first_im3) / (($tone_level) - ($first_level))
     print im3_slope
     if (im3_slope ge 2.7) * (im3_slope le 3.3)
-      let iip3_dbm = $first_iip3
+      let iip3_dbm = const.first_iip3
       print iip3_dbm
     else
       echo "bypass_tone: IM3 rises by $&im3_slope dB per dB between $first_level and $tone_level dBm, outside 3 +- 0.3, so no IIP3 is given"
