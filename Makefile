@@ -103,20 +103,21 @@ match: $(NETLISTS)
 main: all
 	signoff sim $(CONFIG) top --corner tt --samples 0
 
+# op_ratio reads the replica devices by name, so it runs on the core's schematic.
 review: all
-	signoff sim $(CONFIG) op_ratio --corner tt
+	signoff sim $(CONFIG) op_ratio --corner tt --schematic
 	signoff sim $(CONFIG) settle --corner tt
 
 # CROSSINGS
 # Run by hand before the corners count as closed, and recorded in doc/crossings.rst.
 CROSSINGS := ss_cold_bcs,ff_hot_low,ff_hot_low_wcs,ff_cold_wcs
-CROSSING_BENCHES := ac noise sparam cm_kick vi_loop op_ratio settle top top_pd bypass bypass_sparam bypass_tone bypass_cycle
+CROSSING_BENCHES := ac noise sparam cm_kick vi_loop settle top top_pd bypass bypass_sparam bypass_tone bypass_cycle
 
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/signoff/crossings 2>&1 | tee build/crossings.log
-	signoff sim crossings/crossings.toml op_ratio --corner ss_hot,ff_cold,tt_low_cold,ff_hot_high_wcs \
-		--out build/signoff/crossings_ratio 2>&1 | tee build/crossings_ratio.log
+	signoff sim crossings/crossings.toml op_ratio --corner $(CROSSINGS),ss_hot,ff_cold,tt_low_cold,ff_hot_high_wcs \
+		--schematic --out build/signoff/crossings_ratio 2>&1 | tee build/crossings_ratio.log
 	signoff sim crossings/crossings.toml top --corner ss_cold_bcs --samples 10 \
 		--at temp=-40 --at vdd=1.35 --at vdd_logic=1.08 \
 		--out build/signoff/crossings_mismatch 2>&1 | tee build/crossings_mismatch.log

@@ -315,12 +315,12 @@ T {In radar mode the divider holds vload near its LNA-mode level, so VCE and the
 N 720 -1300 1400 -1300 {lab=vdda}
 C {sg13g2_pr/rhigh.sym} 1400 -1250 0 0 {name=RHOLDT
 w=1u
-l=2.94u
+l=3.4u
 b=0
 body=vss
 model=rhigh
 spiceprefix=X}
-T {4 kOhm} 1440 -1260 0 0 0.2 0.2 {}
+T {4.6 kOhm: centres the hold between the LNA-mode levels at 1.35 and 1.65 V} 1440 -1260 0 0 0.2 0.2 {}
 N 1400 -1300 1400 -1280 {lab=vdda}
 N 1400 -1220 1400 -1100 {lab=vload}
 N 1300 -1100 1400 -1100 {lab=vload}
@@ -331,7 +331,7 @@ b=0
 body=vss
 model=rhigh
 spiceprefix=X}
-T {32 kOhm: vload 0.89 of vdda} 1440 -1060 0 0 0.2 0.2 {}
+T {32 kOhm: vload 0.87 of vdda} 1440 -1060 0 0 0.2 0.2 {}
 N 1400 -1100 1400 -1080 {lab=vload}
 N 1400 -1020 1400 -970 {lab=hold_foot}
 C {lab_wire.sym} 1400 -990 0 0 {name=l32 lab=hold_foot}
