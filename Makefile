@@ -165,7 +165,18 @@ leads: all
 	signoff sim $(CONFIG) noise --corner ss_hot --samples 0 --out build/signoff/leads
 	tclsh benches/leads.tcl build/signoff/leads ss_hot $(LEADS)
 
-.PHONY: vref_step tone_gain plots leads
+# INPUT CEILINGS
+# Outside CI, recorded in the datasheet. In radar mode the stress tone of
+# bypass_tone is stepped, and in LNA mode lna_stress drives the open switches.
+CEILING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot_high_wcs
+
+ceiling: all
+	signoff sim $(CONFIG) bypass_tone --corner $(CEILING_CORNERS) --samples 0 -j 4 \
+		--at stress_dbm=2,4,6,8,10,12 --out build/signoff/ceiling_radar
+	signoff sim $(CONFIG) lna_stress --corner $(CEILING_CORNERS) --samples 0 -j 4 \
+		--at stress_dbm=-14,-12,-10,-8,-6,-4 --out build/signoff/ceiling_lna
+
+.PHONY: vref_step tone_gain plots leads ceiling
 
 vref_step: all
 	signoff sim $(CONFIG) top --corner tt --samples 0 -j 3 --at vref_level=$(VREF_STEPS) \
