@@ -43,7 +43,7 @@ The ``model`` bench (``benches/model.tcl``, a command bench) takes every paramet
 
 The cubic term ``a3`` is then fitted by a secant search so that the model, in the same fixture with the same mixer load, changes its gain between the two levels exactly as the transistors did. The mixer load's own nonlinearity is therefore in both runs and is not counted twice. At every corner the transistors expand slightly at -15 dBm (by 0.39 to 0.65 dB). At tt the model with ``a3 = 0`` expands by 0.61 dB in the same fixture against 0.55 dB for the transistors, so the expansion comes from the mixer input and the amplifier itself compresses a little (``a3`` positive).
 
-The parameters are written to ``model.params`` in the run folder. At tt (``signoff sim signoff/pipcal_lna.toml model --corner tt``): gm -44.2 mS, G11 45.5 mS, C11 269 fF, R_L 10.05 ohm and L_L 0.424 nH per side (the drawn 5 ohm with the coil's 5.9 ohm of loss, and the 0.42 nH coil), ``en`` 0.46 nV/rtHz, ``iu`` 5.8 pA/rtHz and a3 9.5 /V^2.
+The parameters are written to ``model.params`` in the run folder. At tt (``make model_records``, commit c170585): gm -44.2 mS, G11 45.6 mS, C11 279 fF, R_L 9.37 ohm and L_L 0.357 nH per side (the drawn 5 ohm with the coil's 5.0 ohm of loss, and the 0.355 nH coil), ``en`` 0.47 nV/rtHz, ``iu`` 6.2 pA/rtHz and a3 10.7 /V^2.
 
 Figures
 -------
@@ -53,15 +53,16 @@ The bench then runs the model in the fixture of the RF benches (50 ohm port, bal
 - ``gain_error_db``, the gap between the model's AC gain at 27 GHz and the transistor gain from ``transistor_gain`` (row model_gain)
 - ``iip3_dbm``, from two tones of -20 dBm each at 26.75 and 27.25 GHz, with a single-bin DFT over 4 ns (row iip3)
 - ``output_bias_v``, the DC level of the outputs at the mixer input, which the model uses as its output bias (row mixer_bias)
+- ``band_gain_error_db``, the larger gap between the model's and the transistors' gain at 24.25 and 29.5 GHz (the project's row model_band_gain, at most 1 dB)
 
-Because the admittances are taken at 27 GHz, ``gain_error_db`` stays near zero by construction. The row checks that the extraction and the model code agree. The fit over the band is shown by the records below.
+Because the admittances are taken at 27 GHz, ``gain_error_db`` stays near zero by construction. The row checks that the extraction and the model code agree. ``band_gain_error_db`` judges the model off that point, at the band edges, and the records below show the fit over 20-35 GHz. The ``transistor_gain`` deck sweeps its AC on the model's 0.25 GHz grid, so both gains are read at the same points.
 
 Records
 -------
 
 ``make model_records`` runs the model bench at the five corners and then, from each corner's ``model.params``, compares gain and NF over 20-35 GHz with the transistors, and runs the model for IIP3 (two tones 0.5 GHz apart) and input P1dB (1 dB steps) at five frequencies across the band. The model has no clipping, so its P1dB holds only while the output swing stays inside the supply. The table gives the output swing (differential peak) at the P1dB, and a level whose run stopped is recorded as such.
 
-The figures below are from ``make model_records`` on 2026-12-22, with the parameters taken from the extracted core at each corner.
+The figures below are from ``make model_records`` on 2026-12-22 at commit c170585, with the bypass leaf present and off, and the parameters taken from the extracted core at each corner.
 
 .. list-table:: Gain and NF over 20-35 GHz, largest gap between model and transistors
    :header-rows: 1
@@ -71,19 +72,19 @@ The figures below are from ``make model_records`` on 2026-12-22, with the parame
      - NF
    * - tt
      - 0.10 dB
-     - 0.15 dB
+     - 0.20 dB
    * - ss_cold
      - 0.12 dB
-     - 0.10 dB
+     - 0.13 dB
    * - ss_hot
      - 0.17 dB
-     - 0.19 dB
+     - 0.26 dB
    * - ff_cold
      - 0.06 dB
-     - 0.11 dB
+     - 0.14 dB
    * - ff_hot_high_wcs
-     - 0.07 dB
-     - 0.25 dB
+     - 0.08 dB
+     - 0.32 dB
 
 .. list-table:: Model IIP3 and input P1dB over the band (dBm, with the output swing at P1dB)
    :header-rows: 1
@@ -95,34 +96,34 @@ The figures below are from ``make model_records`` on 2026-12-22, with the parame
      - ff_cold
      - ff_hot_high_wcs
    * - 24.25
-     - 0.45 / -4.9 (1.94 V)
-     - 1.61 / -4.3 (1.76 V)
-     - 0.40 / -4.8 (1.36 V)
-     - 1.57 / -4.4 (2.52 V)
-     - -0.31 / -5.8 (1.79 V)
+     - 0.80 / -5.2 (1.52 V)
+     - 2.04 / -4.6 (1.50 V)
+     - 0.98 / -5.1 (1.08 V)
+     - 1.98 / -2.9 (2.58 V)
+     - 0.10 / -6.1 (1.34 V)
    * - 25.5
-     - 1.14 / -2.4 (2.09 V)
-     - 2.53 / -2.0 (1.87 V)
-     - 1.11 / -3.2 (1.33 V)
-     - 1.74 / -3.4 (2.68 V)
-     - 0.29 / -3.4 (2.02 V)
+     - 1.58 / -2.8 (1.80 V)
+     - 3.11 / -2.5 (1.60 V)
+     - 1.89 / -3.7 (1.12 V)
+     - 2.11 / -2.4 (2.59 V)
+     - 0.90 / -3.6 (1.66 V)
    * - 27
-     - 1.64 / -0.4 (2.11 V)
-     - 3.09 / -0.4 (1.91 V)
-     - 1.88 / -2.4 (1.24 V)
-     - 2.07 / 0.8 (3.41 V)
-     - 0.80 / -1.1 (2.06 V)
+     - 2.17 / -0.9 (1.81 V)
+     - 3.78 / -1.0 (1.62 V)
+     - 2.93 / -2.9 (1.04 V)
+     - 2.41 / -0.0 (2.79 V)
+     - 1.60 / -1.6 (1.65 V)
    * - 28.25
-     - 1.97 / 0.6 (2.05 V)
-     - 3.40 / 0.4 (1.86 V)
-     - 2.60 / -2.2 (1.12 V)
-     - 2.34 / 3.2 (3.84 V)
-     - 1.21 / 0.1 (2.04 V)
+     - 2.58 / -0.1 (1.66 V)
+     - 4.17 / -0.3 (1.50 V)
+     - 3.96 / -2.8 (0.95 V)
+     - 2.66 / 2.7 (3.22 V)
+     - 2.16 / -1.0 (1.48 V)
    * - 29.5
-     - 2.29 / 1.0 (1.97 V)
-     - 3.68 / 0.9 (1.74 V)
-     - 3.41 / -2.2 (1.02 V)
-     - 2.56 / 4.9 (3.80 V)
-     - 1.64 / 0.5 (1.88 V)
+     - 2.98 / 0.3 (1.60 V)
+     - 4.54 / 0.1 (1.45 V)
+     - 5.14 / -2.8 (0.86 V)
+     - 2.88 / 5.0 (3.45 V)
+     - 2.76 / -0.9 (1.40 V)
 
-The lowest IIP3 is -0.31 dBm (ff_hot_high_wcs, 24.25 GHz), against the specification's -10 dBm. Every P1dB point needs a differential output swing of 1.0 to 3.8 V peak, which is more than the collector-emitter voltage of the pair (about 1.1 to 1.4 V, the output bias less the emitter level) can carry, so the transistors will clip below these levels. The model's P1dB is an upper bound, and a transistor compression sweep has not been run. A transistor two-tone run, to check the model's IIP3 directly, has not been run either.
+The lowest IIP3 is 0.10 dBm (ff_hot_high_wcs, 24.25 GHz), against the specification's -10 dBm. Every P1dB point needs a differential output swing of 0.9 to 3.5 V peak, which is more than the collector-emitter voltage of the pair (about 1.0 to 1.4 V, the output bias less the emitter level) can carry, so the transistors will clip below these levels. The model's P1dB is an upper bound, and a transistor compression sweep has not been run. A transistor two-tone run, to check the model's IIP3 directly, has not been run either.
