@@ -65,6 +65,7 @@ doc/lna_core.png: build/gds/lna_core.gds layout/picture.py
 # cparasitic, so the device lines of each pair are compared as text as well: that covers the
 # wire loads of the other four leaves, the net names and the junction areas.
 MATCH := build/match
+MATCH_CELLS := lna_core vi_ref bias_dac bias_mirror cal_comparator
 
 match: $(NETLISTS)
 	rm -rf $(MATCH)
@@ -78,7 +79,7 @@ match: $(NETLISTS)
 	test -n "$$rev" || { echo "match: no revision has tools/xschem_place.tcl" >&2; exit 1; }; \
 	echo "match: old netlists from $$(git log -1 --format='%h %s' $$rev)"; \
 	git archive $$rev cells tools | tar -x -C $(MATCH)/old
-	@cd $(MATCH)/old && for cell in $(CELLS); do \
+	@cd $(MATCH)/old && for cell in $(MATCH_CELLS); do \
 		tclsh tools/xschem_place.tcl cells/$$cell.cell cells/$$cell.sch || exit 1; \
 		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 			-o . -N $$cell.spice cells/$$cell.sch >/dev/null || exit 1; \
@@ -86,7 +87,7 @@ match: $(NETLISTS)
 	done
 	grep -v ' cparasitic ' $(MATCH)/old/lna_core.spice > $(MATCH)/old/lna_core.nowire
 	mv $(MATCH)/old/lna_core.nowire $(MATCH)/old/lna_core.spice
-	@status=0; for cell in $(CELLS); do \
+	@status=0; for cell in $(MATCH_CELLS); do \
 		netgen -batch lvs "$(MATCH)/old/$$cell.spice $$cell" "build/xschem/$$cell.spice $$cell" \
 			$(NETGEN_SETUP) $(MATCH)/$$cell.out > $(MATCH)/$$cell.log 2>&1; \
 		verdict=$$(grep -h 'Final result' $(MATCH)/$$cell.out | tail -1); \

@@ -1,12 +1,15 @@
 # pipcal-lna
 
-pipcal-lna is a differential low-noise amplifier for the 24.25-29.5 GHz 5G NR FR2 receive path of a phased-array receiver on IHP SG13G2. A capacitively cross-coupled common-base pair of npn13G2 devices takes the on-chip balun's secondary at its emitters and drives a shunt-peaked load, which the mixer input loads directly. A 5-bit current DAC biases the pair through a degenerated replica mirror. After reset a successive-approximation search trims the DAC until a copy of the replica current develops the 0.4 V reference across an rsil resistor, so the noise figure holds over process, supply and temperature.
+pipcal-lna is a differential low-noise amplifier for the 24.25-29.5 GHz 5G NR FR2 receive path of a phased-array receiver on IHP SG13G2, with two modes.
+
+- In LNA mode, the communications mode, a capacitively cross-coupled common-base pair of npn13G2 devices takes the on-chip balun's secondary at its emitters and drives a shunt-peaked load, which the mixer input loads directly. A 5-bit current DAC biases the pair through a degenerated replica mirror. After reset a successive-approximation search trims the DAC until a copy of the replica current develops the 0.4 V reference across an rsil resistor, so the noise figure holds over process, supply and temperature.
+- In radar mode, where the transmitters leak strong signals into the receiver, the amplifier is powered down and the balun secondary reaches the mixer input through NMOS switches, with a switched termination holding the input match. The mixer then sees about -6 dB of gain at 27 GHz and an IIP3 above +10 dBm.
 
 ```
               balun (bench model)             lna_core
  50 ohm  ┌──────────────────┐  rf_inp   ┌───────────────────────────┐ rf_outp   load coil
  port ───┤ primary  second. ├───────────┤ Q1 (8 x npn13G2 Nx=2)      ├──R_L── lp ──L──┐
-         │        centre tap├── rf_ct ──┤ R_ct || C_ct, Cc crossed   │                 vload ── R_drop ── vdda
+         │        centre tap├── rf_ct ──┤ R_ct || C_ct, Cc crossed   │                 vload ── R_drop ── vhead ── header ── vdda
          │                  ├───────────┤ Q2 (8 x npn13G2 Nx=2)      ├──R_L── ln ──L──┘
          └──────────────────┘  rf_inn   │ replica (8 x Nx=1) on vb   │ rf_outn   to the mixer
                                         └─────────────▲─────────────┘
@@ -15,53 +18,92 @@ pipcal-lna is a differential low-noise amplifier for the 24.25-29.5 GHz 5G NR FR
                                ▲ code, half                          │ I_core / 8
                                │                                     ▼
                             cal_sar ◄──────── cmp ─────────── cal_comparator ◄── vref
+           pd OR bypass ──► cal_sar, vi_ref, bias_mirror (bias off)
+
+ bypass_switch, closed on bypass AND NOT pd
+ rf_inp ──┬── MSP (4 um) ── 0.5 pF ── rf_outp
+         RTP
+          MT (20 um)
+         RTN
+ rf_inn ──┴── MSN (4 um) ── 0.5 pF ── rf_outn
+ vdda ── MH header (off in radar mode) ── vhead
+ vdda ── 4.6 kOhm ── vload ── 32 kOhm ── MHOLD (on in radar mode) ── vss
 ```
 
-The pair's emitters take the balun secondary (`rf_inp`, `rf_inn`) and its centre tap returns through R_ct to vss. Each base is driven through a 400 fF cap_cmim from the opposite emitter, which boosts the effective transconductance by 2 Cc/(Cc + C_pi) and lowers the noise that the fixed input match would otherwise impose. The collectors drive 5 ohm rppd resistors in series with 0.42 nH coils, which meet at the decoupled `vload` node. A shared R_drop from `vload` to `vdda` sets the collector-emitter voltage.
+The pair's emitters take the balun secondary (`rf_inp`, `rf_inn`) and its centre tap returns through R_ct to vss. Each base is driven through a 400 fF cap_cmim from the opposite emitter, which boosts the effective transconductance by 2 Cc/(Cc + C_pi) and lowers the noise that the fixed input match would otherwise impose. The collectors drive 5 ohm rppd resistors in series with 0.355 nH coils, which meet at the decoupled `vload` node. A shared R_drop from `vload` to `vhead` sets the collector-emitter voltage, and `vhead` is fed from `vdda` by the header in `bypass_switch`.
 
-The calibrated core current is 8 vref / R_s, where R_s is the 0.97 kOhm rsil resistor in `bias_mirror`, so 3.3 mA at tt. A 145 fF cap_cmim across the emitters and the balun (0.44 nH primary, 0.16 nH secondary, k 0.75) set the input match. The search takes 59 cycles of the 0.5 MHz clock, two of them in the reset synchroniser.
+The calibrated core current is 8 vref / R_s, where R_s is the 0.97 kOhm rsil resistor in `bias_mirror`, so 3.3 mA at tt. A 139 fF cap_cmim across the emitters and the balun (0.44 nH primary, 0.16 nH secondary, k 0.75) set the input match. The search takes 59 cycles of the 0.5 MHz clock, two of them in the reset synchroniser.
+
+The leaf `bypass_switch` sits beside the core. In radar mode kit gates set `pd` OR `bypass` on the existing asynchronous bias-off path and on the search logic's `pd` input, and close the switches on `bypass` AND NOT `pd`:
+
+- a 4 um series sg13_lv NMOS and a 0.5 pF blocking cap_cmim from each emitter to its collector, because the emitters sit near 0 V and the collectors near 1.3 V
+- a termination across the emitters of two short rppd with a 20 um NMOS at the virtual ground between them
+- 20 kOhm gate resistors from a divider at 0.9 of `vdd_logic`, and a clamp on each gate that holds it at vss in LNA mode only
+- a 350 um thin-oxide PMOS header between `vdda` and R_drop, whose gate sits at 0.23 `vdda` in LNA mode and at `vdda` in radar mode
+- a divider that holds `vload` at 0.87 of `vdda` in radar mode, so that the mixer input keeps its level and VCE stays under 1.5 V
+
+In LNA mode the switches are open, and their capacitance at the emitters and collectors is counted in C_in and in the coils.
 
 ## Results
 
-The core (`lna_core`) is drawn, and every row of `signoff/pipcal_lna.toml` simulates its extracted netlist (Magic, capacitance only). The other leaves are simulated from their schematics, and signoff's status words say "on the schematic" for that reason. The extracted figures come from `signoff run` in `.ci/run` on a clean clone with an empty HOME on 2026-12-22. The worst is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs passives), and for the mismatch rows over their 10 fixed-seed samples. The schematic column is from `signoff sim signoff/pipcal_lna.toml ac noise sparam cm_kick --schematic` on the same day, with the core's schematic carrying no wire loads.
+The core (`lna_core`) is drawn, and every row of `signoff/pipcal_lna.toml` simulates its extracted netlist (Magic, capacitance only). The other leaves, `bypass_switch` among them, are simulated from their schematics with estimated wire loads, and signoff's status words say "on the schematic" for that reason. The extracted figures come from `signoff run` in `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (commit c170585). The worst is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs passives), and for the mismatch rows over their 10 fixed-seed samples. The schematic column is from `signoff sim signoff/pipcal_lna.toml ac noise sparam cm_kick --schematic` on the same sources, with the core's schematic carrying no wire loads.
+
+LNA mode:
 
 | row | limit | bench | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|---|
-| gain | >= 10 dB | ac | 14.28 dB | 11.54 dB (ss_hot) | 15.51 dB (ss_hot) |
-| nf | <= 5 dB | noise | 3.71 dB | 4.83 dB (ss_hot) | 4.89 dB (ss_hot) |
-| nf_typical (stretch) | <= 4 dB at tt | noise | 3.71 dB | | |
-| s11 | <= -7 dB | sparam | -9.48 dB | -7.29 dB (ff_cold) | -6.88 dB (ff_cold), missed |
-| s11_typical (stretch) | <= -10 dB at tt | sparam | -9.48 dB, missed | | |
-| mu | > 1 | sparam | 1.111 | 1.083 (ff_hot_high_wcs) | 1.174 |
-| mu_prime | > 1 | sparam | 1.075 | 1.070 (ff_hot_high_wcs) | 1.069 |
-| vce | <= 1.5 V | ac | 1.200 V | 1.402 V (ff_hot_high_wcs) | 1.402 V |
-| cal_error | <= 6 % | top | 0.08 % (code 12) | 2.54 % (ff_hot_high_wcs) | |
-| cal_mismatch | <= 6 % | top | | 2.77 % (tt process, 1.35 V, -40 C, sample 5) | |
-| cal_mismatch_hot (own row) | <= 6 % | top | | 2.72 % (ff_hot_high_wcs, sample 6) | |
+| gain | >= 10 dB | ac | 13.20 dB | 10.32 dB (ss_hot) | 13.80 dB (ss_hot) |
+| nf | <= 5 dB | noise | 3.78 dB | 4.96 dB (ss_hot) | 4.98 dB (ss_hot) |
+| nf_typical (stretch) | <= 4 dB at tt | noise | 3.78 dB | | |
+| s11 | <= -7 dB | sparam | -9.73 dB | -7.29 dB (ff_cold) | -6.96 dB (ff_cold), missed |
+| s11_typical (stretch) | <= -10 dB at tt | sparam | -9.73 dB, missed | | |
+| mu | > 1 | sparam | 1.079 | 1.056 (ff_hot_high_wcs) | 1.106 |
+| mu_prime | > 1 | sparam | 1.074 | 1.070 (ff_hot_high_wcs) | 1.069 |
+| vce | <= 1.5 V | ac | 1.183 V | 1.393 V (ff_hot_high_wcs) | 1.393 V |
+| cal_error | <= 6 % | top | 0.11 % (code 12) | 2.46 % (ff_hot_high_wcs) | |
+| cal_mismatch | <= 6 % | top | | 2.46 % (tt process, 1.35 V, -40 C, sample 9) | |
+| cal_mismatch_hot (own row) | <= 6 % | top | | 4.13 % (ff_hot_high_wcs, sample 10) | |
 | cal_cycles | <= 64 | top | 59 | 59 | |
-| function_typical, function | >= 10 dB | top | 17.43 dB | 14.41 dB (ss_hot) | |
-| power | <= 8 mW at tt | top | 7.07 mW | | |
+| function_typical, function | >= 10 dB | top | 16.35 dB | 13.22 dB (ss_hot) | |
+| power | <= 8 mW at tt | top | 7.09 mW | | |
 | power_down | <= 1 uA | pd | 2.4e-8 uA | 1.2e-6 uA (ff_hot_high_wcs) | |
 | vi_stability | >= 60 deg | vi_loop | 79.7 deg | 77.4 deg (ff_cold) | |
-| pd_pulse (own row) | <= 6 % | top_pd | 0.08 % | 2.54 % (ff_hot_high_wcs) | |
-| cm_stability (own row) | <= 5 % | cm_kick | 0.47 % | 1.30 % (ss_hot) | 1.54 % (ss_hot) |
-| iip3 (model) | >= -10 dBm | model | 1.64 dBm | 0.81 dBm (ff_hot_high_wcs) | |
-| model_gain (model) | <= 1 dB | model | 0.0002 dB | 0.0003 dB (ss_hot) | |
-| mixer_bias (own row) | >= 1.0 V | model | 1.33 V | 1.15 V (ss_cold) | |
-| pd_restart (own row) | <= 6 % | pd_cycle | 0.08 % | 2.54 % (ff_hot_high_wcs) | |
+| pd_pulse (own row) | <= 6 % | top_pd | 0.11 % | 2.46 % (ff_hot_high_wcs) | |
+| cm_stability (own row) | <= 5 % | cm_kick | 0.81 % | 1.82 % (ss_hot) | 1.98 % (ss_hot) |
+| iip3 (model) | >= -10 dBm | model | 2.17 dBm | 1.60 dBm (ff_hot_high_wcs) | |
+| model_gain (model) | <= 1 dB | model | 0.0002 dB | 0.0004 dB (ss_hot) | |
+| model_band_gain (model, own row) | <= 1 dB | model | 0.063 dB | 0.081 dB (ss_hot) | |
+| mixer_bias (own row) | >= 1.0 V | model | 1.32 V | 1.13 V (ss_cold) | |
+| pd_restart (own row) | <= 6 % | pd_cycle | 0.11 % | 2.46 % (ff_hot_high_wcs) | |
 | pd_held_code (own row) | 0 codes | pd_cycle | 0 | 0 | |
 | pd_wake (own row) | <= 2 us | pd_cycle | 0.38 us | 0.48 us (ss_hot) | |
 | logic_bench, logic_reset (RTL) | 0 | logic | 0, 0 | | |
 | flow_routing, flow_setup, flow_hold (flow) | 0, >= 0 ns, >= 0 ns | flow | 0, 1599.1 ns, 0.097 ns | | |
-| core_nf (`signoff/lna_core.toml`) | <= 5 dB | core_noise | 3.71 dB | 4.82 dB (ss_hot) | |
+| core_nf (`signoff/lna_core.toml`) | <= 5 dB | core_noise | 3.82 dB | 4.97 dB (ss_hot) | |
 
-The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records).
+Radar mode, every row the project's own:
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF PASS as well. The whole of `.ci/run` took 260 s of wall time on the 8-core machine in the last run (commit e6b65e9, 235 s in the run before), and one `top` run takes 15-17 s of CPU and about 8600 time steps.
+| row | limit | bench | tt, extracted | worst, extracted |
+|---|---|---|---|---|
+| bypass_gain | >= -10 dB | bypass | -7.48 dB | -8.60 dB (ss_hot) |
+| bypass_s11 | <= -7 dB | bypass_sparam | -9.14 dB | -8.24 dB (ff_cold) |
+| bypass_iip3 | >= +10 dBm | bypass_tone | 12.45 dBm | 10.40 dBm (ss_hot) |
+| bypass_stress | <= 1.32 V | bypass_tone | 1.166 V | 1.265 V (ff_hot_high_wcs) |
+| bypass_vce | <= 1.5 V | bypass | 1.302 V | 1.437 V (ff_hot_high_wcs) |
+| bypass_output_step | <= 0.1 V | bypass | 0.014 V | 0.067 V (ff_hot_high_wcs) |
+| bypass_current | <= 1 uA | bypass | 4.4e-4 uA | 4.4e-3 uA (ff_hot_high_wcs) |
+| bypass_supply | <= 1 mA | bypass | 0.042 mA | 0.102 mA (ff_hot_high_wcs) |
+| bypass_restart | <= 6 % | bypass_cycle | 0.11 % | 2.46 % (ff_hot_high_wcs) |
+| bypass_held_code | 0 codes | bypass_cycle | 0 | 0 |
+| bypass_wake | <= 2 us | bypass_cycle | 0.38 us | 0.48 us (ss_hot) |
 
-The margins are thin where the calibrated current is lowest and highest: 0.17 dB of NF at ss_hot and 0.29 dB of S11 at ff_cold. The calibrated current follows 1/R(rsil), so gm spreads about 3:1 over the corners, and doc/failures.rst records three attempts to gain margin on both rows at once. C_in is tuned with the core's emitter wiring counted, so the bare schematic, which has no wire loads, misses S11 at ff_cold by 0.12 dB. The extraction has no wire resistance, and lead resistance in the emitters and bases would cost NF (row E1 of doc/design_review.rst). The S11 stretch goal at tt is missed by 0.52 dB. A stretch row gates nothing, so signoff prints it as a note.
+The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
 
-Five faults are planted, and CI caught all five in the same run:
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF PASS as well. The whole of `.ci/run` took 373 s of wall time on the 8-core machine (commit c170585, 260 s before the radar mode), and one `top` run takes about 30 s of CPU and 8600 time steps.
+
+The margins in LNA mode are thin where the calibrated current is lowest and highest: 0.04 dB of NF at ss_hot and 0.29 dB of S11 at ff_cold. The bypass leaf's capacitance at the collectors and emitters took 0.13 dB of the NF margin, after the load coils were brought to 0.355 nH and C_in to 139 fF (design review B1, three attempts in doc/failures.rst). The calibrated current follows 1/R(rsil), so gm spreads about 3:1 over the corners. C_in is tuned with the core's emitter wiring counted, so the bare schematic, which has no wire loads, misses S11 at ff_cold by 0.04 dB. The extraction has no wire resistance: with the estimated lead resistance of the drawn core the NF at ss_hot is 5.83 dB (`make leads`, design review M2), which stays open in signoff/pending. In radar mode the thinnest margins are IIP3 (0.40 dB at ss_hot) and gate stress (55 mV at ff_hot_high_wcs), which the gate drive of 0.9 `vdd_logic` trades against each other. The S11 stretch goal at tt is missed by 0.27 dB. A stretch row gates nothing, so signoff prints it as a note.
+
+Six faults are planted, and CI caught all six in the same run:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -70,6 +112,7 @@ Five faults are planted, and CI caught all five in the same run:
 | sense_uncascoded | the sense output of `bias_mirror` without its cascode | the cal_error row (12.6 % at ss_cold) |
 | rdrop_long | R_drop drawn five squares long (225 ohm) in the core's schematic and layout alike | the mixer_bias row on the model's output bias (0.56 V at ss_cold) |
 | done_early | `done` raised with the LSB decision, a cycle early | the logic_bench row (17532 failed checks) |
+| termination_phase | the gate of the bypass termination switch drawn to `on_n`, so the termination is closed in LNA mode | the nf row (7.78 dB at ff_hot_high_wcs, and above 5 dB at every corner) |
 
 The layout of the core is in doc/lna_core.png. The pair's sixteen devices and the replica's eight share two point-symmetric rows with dummies at the ends, and the collectors face a middle channel that holds both load resistors.
 
@@ -87,8 +130,19 @@ The layout of the core is in doc/lna_core.png. The pair's sixteen devices and th
 | vref | in | 0.4 V | reference, 1 kOhm source impedance |
 | rst_n | in | logic | low resets; the search starts when it is high |
 | pd | in | logic | high zeroes the bias at once; a pulse during the search restarts it |
+| bypass | in | logic | high selects radar mode |
 
 `vdda` must be settled before the first strobe, which comes about 25 us after `rst_n` rises at 0.5 MHz, because the reset release passes two synchroniser flops first. A `pd` pulse of any length during the search restarts it when `pd` falls, and a `pd` after `done` keeps the code.
+
+The two mode pins act through kit gates and need no clock edge. `pd` wins over `bypass`:
+
+| pd | bypass | mode | bias | bypass switches and termination | vload | search |
+|---|---|---|---|---|---|---|
+| 0 | 0 | LNA | calibrated code | open | from R_drop, header on | runs after reset, then holds the code |
+| 0 | 1 | radar | zero | closed | held at 0.87 vdda, header off | restarts when bypass falls if it rose during the search, otherwise holds the code |
+| 1 | x | power-down | zero | open | at vdda, header on | restarts when pd falls if it rose during the search, otherwise holds the code |
+
+The core current returns within 1 % of its calibrated value within 0.48 us of the fall of `bypass`. In radar mode the closed switches' gate-to-channel voltage reaches 1.32 V at about +4 dBm of input at the fast corners, and in LNA mode the open switches' drains follow the collectors, so signals above about -8 dBm belong in radar mode (doc/datasheet.rst).
 
 ## Use
 
@@ -100,12 +154,14 @@ The tests build everything, run the Tcl tests of the measurement scripts and the
 
     make test
 
-`make review` runs the operating-point ratio and settling benches of the design review at typical. `make layout` draws the core into build/gds/lna_core.gds, `make picture` renders doc/lna_core.png, `make crossings` runs the shortest benches at the corner crossings recorded in doc/crossings.rst, and `make match` compares the drawn schematics with the netlists of the last revision that wrote them from device lists.
+`make review` runs the operating-point ratio and settling benches of the design review at typical. `make layout` draws the core into build/gds/lna_core.gds, `make picture` renders doc/lna_core.png, `make crossings` runs the shortest benches at the corner crossings recorded in doc/crossings.rst, and `make match` compares the five drawn schematics of that time with the netlists of the last revision that wrote them from device lists. It now ends in an error on `lna_core` alone, whose C_in was retuned twice since (10.6 um then, 9.6 um now), and the other four leaves match line for line.
 
 Further targets run outside CI, and their results are recorded in the documents named:
 
 | target | what it runs | recorded in |
 |---|---|---|
+| `make leads` | the noise bench at ss_hot with the estimated lead resistance of the drawn core added to its extraction | doc/design_review.rst (M2) |
+| `make ceiling` | the radar-mode stress tone and the LNA-mode tone on the open switches, stepped in level at five corners | doc/datasheet.rst |
 | `make model_records` | the model bench at five corners, then gain and NF over 20-35 GHz against the transistors, IIP3 and P1dB over the band from the model | doc/model.rst |
 | `make plots` | plot decks at five corners and the top bench at tt, then gnuplot (installs Debian's gnuplot-nox when it is missing) | doc/datasheet.rst |
 | `make vref_step` | the top bench at tt with vref and with temperature stepped across one LSB | doc/design_review.rst (R3) |
@@ -121,14 +177,14 @@ Further targets run outside CI, and their results are recorded in the documents 
 
 | folder | content |
 |---|---|
-| cells | the five leaves, drawn in xschem |
+| cells | the six leaves, drawn in xschem |
 | layout | the Magic script of the core and the KLayout helpers that write its kit cells and picture |
 | crossings | the configuration of the corner crossings |
 | spice | load coil, `lna_analog` and `pipcal_lna` |
 | model | the Verilog-A model of the amplifier |
 | rtl | `cal_sar`, the search logic |
 | flow | the OpenROAD flow of `cal_sar`: configuration, constraints and the bench script |
-| benches | ngspice decks, the model bench and its decks, the logic testbench, the shared balun and mixer models, the tone generator and the d_cosim wrapper |
+| benches | ngspice decks, the model bench and its decks, the logic testbench, the shared balun and mixer models, the tone generator, the d_cosim wrapper and the lead-resistance run |
 | scripts | noise figure, S-parameter and model-fitting procedures |
 | tests | Tcl tests of the scripts, their cases and the planted faults |
 | signoff | both configurations, the copies of the locked limits, and the pending list |
@@ -139,4 +195,6 @@ The schematics are the sources. Each device carries its size reason as text besi
 
 ## Open items
 
-`signoff/pending` is empty, and CI prints it. The S11 stretch goal at tt (-10 dB) is missed by 0.52 dB. A stretch row gates nothing, so signoff prints it as a note.
+CI prints `signoff/pending`, which holds one item: with the estimated lead resistance of the drawn core the NF at ss_hot is 5.83 dB against 5 dB. The extraction is capacitance only, so the nf row (4.96 dB) does not see it. The base buses are fed from one end of each row, and the layouts that widened them cost more capacitance than the 0.04 dB of margin allows (doc/failures.rst). A centre feed of the base buses is not drawn yet.
+
+The S11 stretch goal at tt (-10 dB) is missed by 0.27 dB. A stretch row gates nothing, so signoff prints it as a note.
