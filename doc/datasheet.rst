@@ -1,7 +1,9 @@
 pipcal-lna datasheet
 ====================
 
-pipcal-lna is a differential low-noise amplifier for the 24.25-29.5 GHz 5G NR FR2 receive path on IHP SG13G2. A capacitively cross-coupled common-base pair of npn13G2 devices takes the balun secondary at its emitters and drives a shunt-peaked load, which the mixer input loads directly. A 5-bit current DAC biases the pair through a degenerated replica, and after reset a successive-approximation search trims the DAC until a copy of the replica current develops the 0.4 V reference across an rsil resistor. The calibrated core current is 8 vref / R_s, so the bias follows the rsil resistor and the noise figure holds over process, supply and temperature.
+pipcal-lna is a differential low-noise amplifier for the 24.25-29.5 GHz 5G NR FR2 receive path on IHP SG13G2, with two modes. In LNA mode, the communications mode, a capacitively cross-coupled common-base pair of npn13G2 devices takes the balun secondary at its emitters and drives a shunt-peaked load, which the mixer input loads directly. A 5-bit current DAC biases the pair through a degenerated replica, and after reset a successive-approximation search trims the DAC until a copy of the replica current develops the 0.4 V reference across an rsil resistor. The calibrated core current is 8 vref / R_s, so the bias follows the rsil resistor and the noise figure holds over process, supply and temperature.
+
+In radar mode, where the transmitters leak strong signals into the receiver, the amplifier is powered down and the ``bypass_switch`` leaf joins each emitter to its collector through a series NMOS switch and a blocking capacitor, with a switched termination across the emitters for the match. The mixer then sees the balun secondary directly, at about -7.5 dB of gain and an IIP3 above +10 dBm.
 
 Sources of the figures
 ----------------------
@@ -13,7 +15,7 @@ Each figure is marked with its source:
 - RTL: the Icarus testbench of ``cal_sar``
 - flow: the routed ``cal_sar`` from the kit's stock OpenROAD flow
 
-Unless a row names a make target, the figure comes from ``signoff run`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-22 (commit e6b65e9, both configurations ended in SIGNOFF PASS, 260 s of wall time; every figure was the same in the run before it). The corners are tt (1.5 V, 27 C), ss_cold (1.35 V, -40 C, wcs passives), ss_hot (1.35 V, 85 C, wcs), ff_cold (1.65 V, -40 C, bcs) and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs). The logic supply follows as 1.2, 1.08, 1.08, 1.32 and 1.32 V.
+Unless a row names a make target, the figure comes from ``signoff run`` in ``.ci/run`` on a clean clone with an empty HOME on 2026-12-22 (commit c170585, both configurations ended in SIGNOFF PASS, 373 s of wall time). The bypass leaf is simulated from its schematic with estimated wire loads, like the other leaves beside the core. The corners are tt (1.5 V, 27 C), ss_cold (1.35 V, -40 C, wcs passives), ss_hot (1.35 V, 85 C, wcs), ff_cold (1.65 V, -40 C, bcs) and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs). The logic supply follows as 1.2, 1.08, 1.08, 1.32 and 1.32 V.
 
 Pins
 ----
@@ -65,6 +67,44 @@ Pins
      - in
      - logic
      - high zeroes the bias at once, and a pulse during the search restarts it
+   * - ``bypass``
+     - in
+     - logic
+     - high selects radar mode
+
+The mode follows ``pd`` and ``bypass`` through kit gates, with no clock edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``pd``
+     - ``bypass``
+     - mode
+     - bias
+     - bypass switches and termination
+     - ``vload``
+     - search
+   * - 0
+     - 0
+     - LNA
+     - calibrated code
+     - open
+     - from R_drop, header on
+     - runs after reset, then holds
+   * - 0
+     - 1
+     - radar
+     - zero
+     - closed
+     - held at 0.87 vdda, header off
+     - restarts when ``bypass`` falls if it rose during the search, otherwise holds the code
+   * - 1
+     - x
+     - power-down
+     - zero
+     - open
+     - at vdda, header on
+     - restarts when ``pd`` falls if it rose during the search, otherwise holds the code
 
 Operating conditions
 --------------------
@@ -85,12 +125,14 @@ Operating conditions
    * - load
      - the mixer's transconductor pair (npn13G2, 0.5 mA a side), and a 100 ohm differential port for S-parameters
    * - load coils
-     - 0.42 nH, Q 12, outside the drawn core
+     - 0.355 nH, Q 12, outside the drawn core
 
 ``vdda`` must be settled before the first strobe, about 25 us after ``rst_n`` rises.
 
 Performance
 -----------
+
+LNA mode. The radar-mode rows follow in their own section.
 
 .. list-table::
    :header-rows: 1
@@ -103,58 +145,58 @@ Performance
      - source
    * - gain over the band
      - >= 10 dB
-     - 14.28 dB
-     - 11.54 dB (ss_hot)
+     - 13.20 dB
+     - 10.32 dB (ss_hot)
      - extraction
    * - NF over the band
      - <= 5 dB
-     - 3.71 dB
-     - 4.83 dB (ss_hot)
+     - 3.78 dB
+     - 4.96 dB (ss_hot)
      - extraction
    * - NF, stretch at tt
      - <= 4 dB
-     - 3.71 dB
+     - 3.78 dB
      - met
      - extraction
    * - S11 over the band
      - <= -7 dB
-     - -9.48 dB
+     - -9.73 dB
      - -7.29 dB (ff_cold)
      - extraction
    * - S11, stretch at tt
      - <= -10 dB
-     - -9.48 dB
-     - missed by 0.52 dB
+     - -9.73 dB
+     - missed by 0.27 dB
      - extraction
    * - mu, 0.1-100 GHz
      - > 1
-     - 1.111
-     - 1.083 (ff_hot_high_wcs)
+     - 1.079
+     - 1.056 (ff_hot_high_wcs)
      - extraction
    * - mu', 0.1-100 GHz
      - > 1
-     - 1.075
+     - 1.074
      - 1.070 (ff_hot_high_wcs)
      - extraction
    * - highest VCE in operation
      - <= 1.5 V
-     - 1.20 V
-     - 1.40 V (ff_hot_high_wcs)
+     - 1.18 V
+     - 1.39 V (ff_hot_high_wcs)
      - extraction
    * - calibration error
      - <= 6 %
-     - 0.08 %
-     - 2.54 % (ff_hot_high_wcs)
+     - 0.11 %
+     - 2.46 % (ff_hot_high_wcs)
      - extraction
    * - calibration error, 10 mismatch samples at 1.35 V, -40 C
      - <= 6 %
      -
-     - 2.77 % (sample 5)
+     - 2.46 % (sample 9)
      - extraction
    * - calibration error, 10 mismatch samples at ff_hot_high_wcs
      - <= 6 %
      -
-     - 2.72 % (sample 6)
+     - 4.13 % (sample 10)
      - extraction
    * - search length
      - <= 64 cycles
@@ -163,13 +205,13 @@ Performance
      - extraction
    * - tone gain at 27 GHz in the whole circuit
      - >= 10 dB
-     - 17.43 dB
-     - 14.41 dB (ss_hot)
+     - 16.35 dB
+     - 13.22 dB (ss_hot)
      - extraction
    * - power
      - <= 8 mW at tt
-     - 7.07 mW
-     - 11.25 mW (ff_cold, no limit there)
+     - 7.09 mW
+     - 11.27 mW (ff_cold, no limit there)
      - extraction
    * - core current in power-down
      - <= 1 uA
@@ -183,28 +225,33 @@ Performance
      - extraction
    * - IIP3 at 27 GHz
      - >= -10 dBm
-     - 1.64 dBm
-     - 0.81 dBm (ff_hot_high_wcs)
+     - 2.17 dBm
+     - 1.60 dBm (ff_hot_high_wcs)
      - model
    * - model against transistor gain at 27 GHz
      - <= 1 dB
      - 0.0002 dB
-     - 0.0003 dB (ss_hot)
+     - 0.0004 dB (ss_hot)
+     - model
+   * - model against transistor gain at 24.25 and 29.5 GHz
+     - <= 1 dB
+     - 0.063 dB
+     - 0.081 dB (ss_hot)
      - model
    * - DC level at the mixer input
      - >= 1.0 V
-     - 1.33 V
-     - 1.15 V (ss_cold)
+     - 1.32 V
+     - 1.13 V (ss_cold)
      - extraction, through the model bench
    * - calibration after a 0.5 us ``pd`` pulse
      - <= 6 %
-     - 0.08 %
-     - 2.54 % (ff_hot_high_wcs)
+     - 0.11 %
+     - 2.46 % (ff_hot_high_wcs)
      - extraction
    * - calibration after ``pd`` over three edges during the search
      - <= 6 %
-     - 0.08 %
-     - 2.54 % (ff_hot_high_wcs)
+     - 0.11 %
+     - 2.46 % (ff_hot_high_wcs)
      - extraction
    * - held code across ``pd`` after ``done``
      - 0 codes
@@ -218,13 +265,13 @@ Performance
      - extraction
    * - common-mode ringing 2 ns after a kick
      - <= 5 %
-     - 0.47 %
-     - 1.30 % (ss_hot)
+     - 0.81 %
+     - 1.82 % (ss_hot)
      - extraction
    * - NF of the core alone (``signoff/lna_core.toml``)
      - <= 5 dB
-     - 3.71 dB
-     - 4.82 dB (ss_hot)
+     - 3.82 dB
+     - 4.97 dB (ss_hot)
      - extraction
    * - failed checks of the logic testbench
      - 0
@@ -285,14 +332,17 @@ Further figures
      - 76 cycles from reset to ``done`` with ``pd`` from 31.5 to 37.5 us, same code as without ``pd``
      - extraction, ``pd_cycle`` in CI
    * - IIP3 over the band
-     - -0.31 dBm (ff_hot_high_wcs, 24.25 GHz) at worst
-     - model, ``make model_records``
+     - 0.10 dBm (ff_hot_high_wcs, 24.25 GHz) at worst
+     - model, ``make model_records`` at commit c170585
    * - input P1dB over the band
-     - -5.8 to 4.9 dBm, an upper bound because the model has no clipping
-     - model, ``make model_records``
+     - -6.1 to 5.0 dBm, an upper bound because the model has no clipping
+     - model, ``make model_records`` at commit c170585
    * - gain and NF, model against transistors over 20-35 GHz
-     - within 0.17 dB and 0.25 dB at every corner
-     - model and extraction, ``make model_records``
+     - within 0.17 dB and 0.32 dB at every corner
+     - model and extraction, ``make model_records`` at commit c170585
+   * - NF at ss_hot with the estimated lead resistance of the drawn core (2.6 ohm emitter, 8.7 ohm base, 0.3 ohm collector a side)
+     - 5.83 dB against 5 dB, not met and listed in signoff/pending (the extraction is capacitance only)
+     - extraction with added resistors, ``make leads``
    * - core area
      - 15814 um2
      - extraction, ``signoff/lna_core.toml`` in CI
@@ -302,10 +352,88 @@ Further figures
 
 The noise figure is taken from ``.noise`` with the port held at 290 K. ngspice has no periodic noise analysis and its devices are silent in transient, so the calibration logic and comparator add no noise to these figures. They are idle after ``done`` except for the clock.
 
+Radar mode
+----------
+
+In radar mode the bias is zeroed through the power-down path and ``bypass_switch`` closes. Each emitter reaches its collector through a 4 um sg13_lv NMOS and a 0.5 pF blocking capacitor, and a termination of two short rppd with a 20 um NMOS at the virtual ground between them holds the match. The switch gates sit at 0.9 of ``vdd_logic`` behind 20 kOhm. A thin-oxide header turns R_drop off, and a divider holds ``vload`` at 0.87 of ``vdda``, so that the mixer input keeps its DC level and no npn13G2 sees more than 1.5 V. The figures are from the same CI run, at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 22 10
+
+   * - row
+     - limit
+     - tt
+     - worst (corner)
+     - source
+   * - gain over the band, port EMF/2 to the mixer input
+     - >= -10 dB
+     - -7.48 dB
+     - -8.60 dB (ss_hot)
+     - extraction
+   * - S11 over the band, 100 ohm differential output port
+     - <= -7 dB
+     - -9.14 dB
+     - -8.24 dB (ff_cold)
+     - extraction
+   * - IIP3 at 27 GHz, two tones in a transient, mixer load
+     - >= +10 dBm
+     - 12.45 dBm
+     - 10.40 dBm (ss_hot)
+     - extraction
+   * - gate-to-channel voltage of any switch, 0 dBm at 27 GHz
+     - <= 1.32 V
+     - 1.166 V
+     - 1.265 V (ff_hot_high_wcs)
+     - extraction
+   * - VCE of any npn13G2, the mixer's pair included
+     - <= 1.5 V
+     - 1.30 V
+     - 1.44 V (ff_hot_high_wcs)
+     - extraction
+   * - DC step at the mixer input between the modes
+     - <= 0.1 V
+     - 0.014 V
+     - 0.067 V (ff_hot_high_wcs)
+     - extraction
+   * - core current through the balun's centre tap
+     - <= 1 uA
+     - 4.4e-4 uA
+     - 4.4e-3 uA (ff_hot_high_wcs)
+     - extraction
+   * - current from ``vdda``
+     - <= 1 mA
+     - 0.042 mA
+     - 0.102 mA (ff_hot_high_wcs)
+     - extraction
+   * - calibration after ``bypass`` over three edges during the search
+     - <= 6 %
+     - 0.11 %
+     - 2.46 % (ff_hot_high_wcs)
+     - extraction
+   * - held code across ``bypass`` after ``done``
+     - 0 codes
+     - 0
+     - 0
+     - extraction
+   * - wake-up after ``bypass``, to 1 % of the current
+     - <= 2 us
+     - 0.38 us
+     - 0.48 us (ss_hot)
+     - extraction
+
+Further figures of radar mode:
+
+- The gain at 27 GHz is -6.1 dB at tt from the two-tone transient (``tone_gain_db`` of ``bypass_tone``), and the band edges set the row. The IM3 slope between -30 and -25 dBm is 2.96-2.99 dB per dB at every corner.
+- The ``vdda`` current is 24 uA (ss_cold) to 102 uA (ff_hot_high_wcs), mostly the ``vload`` divider. The gate dividers draw about 7 uA from the logic gate that drives them, which no row measures.
+- @CEILING@
+- In LNA mode the open series switches' drains follow the collectors through their blocking caps while the clamps hold the gates at vss. @LNALIMIT@ Signals above that level belong in radar mode.
+- Calibration is not disturbed by radar mode: ``bypass_cycle`` lands the same code as ``top`` at every corner after a radar interval during the search, holds it across one after ``done``, and the core current stays at 1-4 nA during the interval.
+
 Plots
 -----
 
-The RF and calibration plots are drawn by ``make plots`` from plot decks on the extracted core, with the other leaves from their schematics, run on 2026-12-22 after the CI run above and on the same sources. The RF plots cover the five corners and the calibration plot is at tt.
+The RF and calibration plots are drawn by ``make plots`` from plot decks on the extracted core, with the other leaves from their schematics, run on 2026-12-22 on the sources of the CI run above. The RF plots cover the five corners and the calibration plot is at tt.
 
 .. figure:: gain.png
 
@@ -322,6 +450,10 @@ The RF and calibration plots are drawn by ``make plots`` from plot decks on the 
 .. figure:: stability.png
 
    mu and mu' from 0.1 to 100 GHz.
+
+.. figure:: radar.png
+
+   Gain and S11 in LNA mode (solid) and radar mode (dashed) over 20-35 GHz at the five corners.
 
 .. figure:: calibration.png
 

@@ -181,3 +181,89 @@ The changes above (balun, replica, current and comparator reset) were reviewed f
      - minor
      - None needed. The kit resistors' end and contact resistance and the DAC's own ratios move the ratio, and the search lands where the current meets the reference. The top bench prints the code it finds.
      - ``top`` bench at tt: code 12, cal_error 0.08 % (schematic, ``signoff sim``).
+
+Review of the signed-off circuit
+--------------------------------
+
+The circuit was read again after the model, the logic, the flow and the datasheet had landed. The findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and result
+   * - M1
+     - The model's gain was compared with the transistors only at 27 GHz, where its admittances are taken, so the row could only catch a broken model form there.
+     - minor
+     - The model bench also compares the gain at 24.25 and 29.5 GHz, and the project's row ``model_band_gain`` holds the larger error to 1 dB. The transistor gain deck now sweeps on the model's 0.25 GHz grid.
+     - ``model`` bench at every corner in CI: band gain error at most 0.081 dB (ss_hot), 0.063 dB at tt. The fit procedure has known-answer tests with the larger error at either edge, a large error at 27 GHz that must not count, and missing or garbled inputs.
+   * - M2
+     - The extraction carries no wire resistance, and about 1 ohm in each emitter lead costs about 0.15 dB of NF against 0.17 dB of margin at ss_hot.
+     - major
+     - Estimated from the drawn widths and lengths (see Runs below). Not fixed: five layouts that widened or stacked the buses traded the resistance for capacitance that the capacitance-only NF cannot take (doc/failures.rst), and a centre feed of the base buses is not drawn. The miss stands in signoff/pending.
+     - ``make leads`` (extracted core, ss_hot): NF 4.96 dB without and 5.83 dB with the estimated leads.
+   * - M3
+     - ``core_noise`` and ``vi_loop`` carried copies of the R_s and R_ref geometry.
+     - minor
+     - ``core_noise`` instantiates ``bias_mirror`` with its supply and input at vref, so its own R_s carries vref alone. ``vi_loop`` reads R_ref from the voltage and current of vi_ref's own resistor.
+     - Both benches before and after at tt, ss_hot and ff_cold (``signoff sim``, core as drawn before the C_in retune): core_nf 3.7095, 4.8209 and 2.6845 dB both times, vi_loop phase margin 79.72, 81.89 and 77.38 degrees both times, I_ref error within 1e-6 percentage points.
+
+M2, lead resistance of the drawn core (``make leads``)
+   Sheet and cut resistances are the kit's typical extraction values: 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5 and 9 ohm a via cut. The devices of a side carry equal currents, so a bus that feeds them from one end is lumped into one resistor a side that drops what the bus drops on average.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - lead
+        - drawn path
+        - a side
+      * - emitter
+        - 0.8 um Metal3 (``rf_inp``) or Metal4 (``rf_inn``) bus in each row, 26 to 72 um from its 2 um strap at the row end to the devices, two rows in parallel
+        - 2.6 ohm
+      * - base
+        - 0.4 um Metal2 bus from the coupling capacitor, 45 to 91 um to the devices, a 0.6 um by 25 um Metal3 riser to the other row, and about two via1 cuts at each base
+        - 8.7 ohm
+      * - collector
+        - 1 um Metal1 to the load resistor in one row and 0.6 um Metal3 across the channel in the other
+        - 0.3 ohm
+
+   ``benches/leads.tcl`` puts the three resistors between each side's sixteen emitters, bases and collectors and their buses in the extracted core of a ``noise`` run at ss_hot. NF over the band: 4.96 dB as extracted, 5.16 dB with the emitter leads alone, 5.63 dB with the base leads alone, 4.97 dB with the collector leads alone and 5.83 dB with all three.
+
+Review of the radar-mode bypass plan
+------------------------------------
+
+The radar-mode plan was reviewed from the specification, the plan and the signed-off circuit, by hand. The findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and result
+   * - B1
+     - The off switch at each collector detunes a node that already resonates near 23 GHz, and 20-40 fF more cost 1.3-2.5 dB of gain at 29.5 GHz at ss_hot, where the margin is 1.54 dB. A smaller coil raises the load noise.
+     - blocking
+     - The series switch was sized against LNA gain and NF at ss_hot and radar gain at ss_cold together. It is 4 um with a 0.5 pF blocking cap, the load coils are 0.355 nH, and C_in is 139 fF. Radar gain comes from the termination. The NF aim of 4.88 dB was missed after three attempts (doc/failures.rst).
+     - Every locked row in CI with the leaf present. Gain 10.32 dB at ss_hot (13.20 dB at tt), NF 4.96 dB at ss_hot, S11 -7.29 dB at ff_cold, mu and mu' at least 1.056 and 1.070, core_nf 4.97 dB. ``bypass_gain`` at least -8.60 dB (ss_hot), and -8.36 dB at ss_cold with 1.08 V of logic supply.
+   * - B2
+     - A closed switch with its gate at vdd_logic sees vdd_logic plus the negative swing, up to 1.64 V at +10 dBm against 1.32 V.
+     - major
+     - 20 kOhm gate resistors, clamps that hold each gate at vss in LNA mode only, and a divider that drives the gates at 0.9 of vdd_logic, so that the DC drive at the fast corners is 1.19 V.
+     - ``bypass_stress`` at every corner in CI, 0 dBm at 27 GHz: 1.265 V at worst (ff_hot_high_wcs), 1.17 V at tt. The input ceiling from ``bypass_tone`` with the tone level stepped (``--at stress_dbm``) is in the datasheet.
+   * - B3
+     - With no current in R_drop in radar mode the collectors sit at vdda, VCE reaches 1.65 V and the mixer input steps by 0.17-0.20 V.
+     - major
+     - A thin-oxide PMOS header between vdda and R_drop, off in radar mode, and a divider that holds ``vload`` at 0.87 of vdda in radar mode only.
+     - ``bypass`` at every corner in CI: VCE at most 1.44 V, output step at most 0.067 V (ff_hot_high_wcs), vdda current at most 0.10 mA and core current at most 4.4 nA in radar mode. The crossing ss_cold_bcs gave a step of 0.080 V (doc/crossings.rst).
+   * - B4
+     - A termination that holds about 20 ohm needs a 95 um switch with about 85 fF at each emitter, and the through-capacitance of the open switches is 2-5 fF a side.
+     - minor
+     - The termination is two short rppd with a 20 um switch at the virtual ground between them. Its capacitance and the series switch's are in the C_in retune and in every LNA-mode bench, with the real kit gates on the switch gates.
+     - LNA-mode ``sparam`` and ``noise`` in CI: S11 -7.29 dB at ff_cold, mu at least 1.056, NF 4.96 dB at ss_hot. Radar-mode ``bypass_sparam``: S11 at most -8.24 dB (ff_cold).

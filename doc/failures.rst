@@ -134,3 +134,54 @@ R_drop ten times too large could not be simulated
 
 pd_cycle pulse described against the old search timing
    The deck said that its first ``pd`` pulse (31.5 to 37.5 us) comes after the MSB decision. With the reset synchroniser the MSB strobe runs from 31 to 33 us, so the pulse rises inside it and the MSB is decided on a dead bias. That is the harder case, because only a restart lands the right code, so the pulse was kept and the deck and the row's description were corrected.
+
+Radar-mode bypass
+-----------------
+
+These notes come from ``signoff sim`` runs on the extracted core with the bypass leaf and the bias chain from their schematics, at the corners named.
+
+Gain peak pulled below the band by the first bypass leaf
+   With 40 um series switches, 1 pF blocking caps and 8 fF of estimated wiring at each collector, the load's peak fell from about 23 to 20.5 GHz and the gain at 29.5 GHz to 9.07 dB at tt and 6.4 dB at ss_hot. The off switch and the cap's plate add about 1 fF a micrometre of switch width at each collector. The series switches are now 4 um with 0.5 pF caps, and the load coils 0.355 nH instead of 0.42 nH, which gives 10.32 dB at ss_hot.
+
+Thick-oxide header dropped up to 176 mV
+   The first header (sg13_hv_pmos, 400 um, L 0.45 um) dropped about 100 mV at tt and 176 mV at ss_cold, which took the mixer input to 0.98 V at ss_cold, below the mixer_bias row. A thin-oxide PMOS of 350 um replaced it. Its gate sits at 0.23 vdda in LNA mode from a divider, so its gate-to-channel voltage stays at or below 1.27 V at 1.65 V, and it drops 11-29 mV over the corners.
+
+Noise aim with the switch present missed (three attempts)
+   The aim was at most 4.88 dB at ss_hot on the extracted core, 0.05 dB above the 4.83 dB before the switch. The best is 4.96 dB, which still meets the 5 dB row.
+
+   - Switch width against coil: widths from 40 down to 4 um against coils of 0.30-0.42 nH. Wherever gain at ss_hot was at least 10 dB, NF stayed between 4.95 and 5.1 dB, because a smaller coil raises the share of R_L and of the coil's loss.
+   - Termination switch, clamps and C_in: MT from 40 to 20 um, gate clamps from 4 to 40 um, a shorter rppd, and C_in of 9.4, 9.6 and 9.8 um sides. NF went from 5.37 to 4.96 dB, with the 24.25 GHz edge now setting it.
+   - A shorter R_L in the core: 0.3 um gave 4.95 dB with 10.15 dB of gain, and 0.2 um 4.91 dB with 9.73 dB, so gain falls below its row first. The layout was left as it was.
+
+Radar-mode S11 of -6.9 dB at ff_cold
+   With a 10 um termination switch the termination was too high, and a longer rppd made it worse. MT is now 20 um with a short rppd (-8.24 dB at ff_cold).
+
+Gate stress within 6 mV of its limit
+   With the switch gates at 0.93 of vdd_logic, a 0 dBm tone gave 1.314 V at ff_cold and 1.317 V at ff_hot_high_wcs against 1.32 V. The 40 um clamps, off in radar mode, hold the gates near AC ground, so the gates do not ride on their channels and the channel swing adds to the DC drive. The gates now sit at 0.9 of vdd_logic (1.26 V at the fast corners). IIP3 fell by up to 0.7 dB for it, to 10.41 dBm at ss_hot.
+
+   - A separate tap at 0.93 for the termination switch alone gave 0.3 dB more IIP3 but 1.30-1.32 V of stress, because its channel ends swing too.
+   - A 30 um termination switch gave 1.2 dB more IIP3 but 5.00 dB of NF at ss_hot.
+   - 10 um clamps on the series switches changed IIP3 by less than 0.1 dB.
+
+Output step of 0.21 V at ss_cold
+   A fixed divider holds ``vload`` in radar mode, while the LNA-mode level follows the core current through R_drop and the header. With the first header the levels spread from 0.73 to 0.88 of vdda, and the step reached 0.210 V at ss_cold and 0.128 V at ff_cold. The thin-oxide header brought the worst step to 0.063 V, but the crossing ss_cold_bcs (1.35 V, -40 C, bcs passives), where the calibrated current and the drop are largest, gave 0.0997 V. The hold ratio went from 0.885 to 0.87, which centres it between the LNA-mode levels at 1.35 and 1.65 V (0.080 V at ss_cold_bcs, 0.067 V at ff_hot_high_wcs) and keeps radar-mode VCE at 1.44 V.
+
+Bypass bench read garbled levels
+   The bench kept the LNA-mode output levels as strings (``set level = "$&vector"``) across the radar-mode transient, and at ff_cold the step came back from a garbled string, which voided the run. The levels are now held as the DC values of two idle sources, and ``bypass_tone`` keeps its first level's results in ngspice's const plot.
+
+Lead resistance of the drawn core (design review M2)
+   The estimated lead resistances (2.6 ohm emitter, 8.7 ohm base, 0.3 ohm collector a side) take the NF at ss_hot from 4.96 to 5.83 dB (``make leads``). The base buses carry most of it, because each is fed from the coupling capacitor at one end of its row. Lower resistance from wider or stacked metal also adds capacitance at the bases and emitters, and the capacitance-only NF at ss_hot has 0.04 dB of margin. Five layouts were tried (NF at ss_hot on the extracted core without leads, then with its own estimated leads, with the first bypass leaf, where the drawn core gave 5.46 and 6.22 dB):
+
+   - Metal3 and Metal4 on the base buses over the rows and Metal5 on both emitter buses: 5.99 and 6.22 dB.
+   - Base buses 0.9 and 1.0 um wide, a Metal4 feed from each coupling capacitor and a 1.6 um Metal5 strap on the riser between the rows: 5.52 and 5.91 dB. With the final leaf the capacitance-only NF at ss_hot became 5.003 dB, past the row, so the change was reverted.
+   - The same with 1.4 and 1.7 um buses: 5.60 and 5.93 dB.
+   - The second layout with Metal5 on the emitter buses: 5.66 and 5.97 dB.
+   - The feed and the riser strap without wider buses, on the final leaf: 4.966 dB without leads, and the kit's DRC failed on the vias in the narrow track.
+
+   None is kept. A centre feed of the base buses is the open fix, and the row stands in signoff/pending.
+
+op_ratio at the crossings on the extracted core
+   The bench reads the replica devices' emitter currents by name, which the extracted core renumbers, so every crossing run failed. ``make review`` and ``make crossings`` now run it on the core's schematic.
+
+LNA-mode overload of the open switches
+   In LNA mode each open series switch's drain follows its collector through the blocking cap, while the gate is clamped to vss. A scratch run at ff_cold from the ``bypass_tone`` deck with the trim and without ``bypass`` gave 0.65 V of gate-to-drain voltage at -10 dBm, 1.43 V at -3 dBm and 1.80 V at 0 dBm, and the drain went below -0.45 V from about -8 dBm. This is not fixed in the circuit. The datasheet states the LNA-mode input limit, and radar mode is the mode for large signals.
