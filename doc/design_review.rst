@@ -185,7 +185,7 @@ The changes above (balun, replica, current and comparator reset) were reviewed f
 Review of the signed-off circuit
 --------------------------------
 
-The circuit was read again after the model, the logic, the flow and the datasheet had landed. The findings and what covers them:
+The circuit was read again after the model, the logic, the flow and the datasheet had landed. Figures in this section and the next come from ``.ci/run`` on a clean clone on 2026-12-22 (commit c170585), with the bypass leaf present, unless a row names another run. The sections above keep the figures of their own runs, made before the bypass leaf. The findings and what covers them:
 
 .. list-table::
    :header-rows: 1
