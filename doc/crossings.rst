@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The four corners of the configuration pair slow transistors with slow passives and fast with fast. We ran the shortest bench of each block once at the crossings that the specification's ranges also allow, with ``make crossings`` on 2026-12-22. Every figure below is from the schematic (the core was not drawn yet), with the circuit as it stood after the margin changes of doc/failures.rst, before the core was drawn and C_in went from 170 to 145 fF for its wiring. The crossings were not run again on the extracted core. The fast and hot case at the high supply with wcs passives has since become a corner of the project's own configuration, so CI runs it.
+The four corners of the configuration pair slow transistors with slow passives and fast with fast. We ran the shortest bench of each block once at the crossings that the specification's ranges also allow, with ``make crossings``. The latest run, on 2026-12-22 at the sources of the CI run of commit c170585, has the core from its extraction and the bypass leaf present, and it adds the radar-mode benches. An earlier run on the schematic, before the core was drawn, is kept below it. The fast and hot case at the high supply with wcs passives is a corner of the project's own configuration, so CI runs it.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -21,8 +21,117 @@ The four corners of the configuration pair slow transistors with slow passives a
 
 The logic supply follows the analog supply (1.08 V with 1.35 V, 1.32 V with 1.65 V). Fast transistors take the fast HBT corner and slow ones the slow.
 
-Results
--------
+Results with the bypass leaf
+----------------------------
+
+Extracted core, other leaves from their schematics (``make crossings``). LNA mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - mu, mu'
+     - VCE (V)
+     - code, cal error
+     - CM ringing
+     - V-to-I margin
+   * - ss_cold_bcs
+     - 13.3
+     - 3.13
+     - -7.91
+     - 1.11, 1.08
+     - 0.91
+     - 29, 0.89 %
+     - 0.23 %
+     - 79.0 deg
+   * - ff_hot_low
+     - 13.5
+     - 4.40
+     - -10.23
+     - 1.06, 1.07
+     - 1.08
+     - 6, 0.80 %
+     - 1.15 %
+     - 80.2 deg
+   * - ff_hot_low_wcs
+     - 12.8
+     - 4.48
+     - -11.18
+     - 1.06, 1.07
+     - 1.10
+     - 5, 0.23 %
+     - 1.77 %
+     - 81.1 deg
+   * - ff_cold_wcs
+     - 14.8
+     - 2.75
+     - -8.00
+     - 1.08, 1.07
+     - 1.28
+     - 18, 0.74 %
+     - 0.63 %
+     - 79.7 deg
+
+Radar mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - S11 (dB)
+     - IIP3 (dBm)
+     - stress (V)
+     - VCE (V)
+     - DC step (V)
+     - vdda current
+     - restart, wake
+   * - ss_cold_bcs
+     - -7.99
+     - -8.22
+     - 10.51
+     - 1.066
+     - 1.17
+     - 0.080
+     - 39 uA
+     - 0.89 %, 0.36 us
+   * - ff_hot_low
+     - -6.87
+     - -8.22
+     - 11.81
+     - 1.060
+     - 1.18
+     - 0.020
+     - 102 uA
+     - 0.80 %, 0.39 us
+   * - ff_hot_low_wcs
+     - -7.09
+     - -9.06
+     - 12.16
+     - 1.062
+     - 1.18
+     - 0.029
+     - 91 uA
+     - 0.23 %, 0.43 us
+   * - ff_cold_wcs
+     - -6.81
+     - -9.64
+     - 11.12
+     - 1.271
+     - 1.44
+     - 0.005
+     - 29 uA
+     - 0.74 %, 0.36 us
+
+Every row is met at every crossing. The ``top_pd`` and ``bypass_cycle`` pulses restarted the search and landed the same code as ``top``, and ``bypass_cycle`` held the code across its radar interval after ``done``. The mirror settled within 0.1 LSB in 1.6-2.0 ns (``settle``). The replica ratio (``op_ratio``, on the core's schematic because it reads the replica devices by name) was 0.9974 at ss_cold_bcs, 1.0058 at ff_hot_low, 1.0066 at ff_hot_low_wcs and 1.0033 at ff_cold_wcs, and 1.0059, 1.0008, 0.9989 and 1.0161 at ss_hot, ff_cold, tt at 1.35 V and -40 C, and ff_hot_high_wcs. The ten-sample set at ss_cold_bcs gave codes 28 to 30 and a worst calibration error of 3.25 % (sample 3). Its power, 9.24 mW, has no limit there, because the power row holds at tt.
+
+The crossing ss_cold_bcs, where the calibrated current is largest at the low supply, set the radar-mode DC step. It gave 0.0997 V before the hold divider went from 0.885 to 0.87 of ``vdda`` (doc/failures.rst), and 0.080 V now. It is the DC step's worst case, 0.013 V above the worst corner of the configuration, and stays listed here rather than as a row.
+
+Results before the core was drawn
+---------------------------------
 
 .. list-table:: Figures at the crossings (schematic, ``make crossings``)
    :header-rows: 1
@@ -109,10 +218,11 @@ The ratio is highest in the VCE case because the pair sits at 1.40 V of VCE ther
 Mismatch at the hot crossing
 ----------------------------
 
-Ten fixed-seed samples at ff, 85 C, 1.65 V with wcs passives gave a worst calibration error of 3.08 % (codes 3 to 5). Before the comparator's reset switches got their own fast inverter and the replica went to eight instances, the same set gave 6.96 % and 11.2 % in two samples (doc/failures.rst), so the budget did not close there. The set is now the row ``cal_mismatch_hot`` of the project's configuration.
+Ten fixed-seed samples at ff, 85 C, 1.65 V with wcs passives gave a worst calibration error of 3.08 % (codes 3 to 5) on the schematic, and 4.13 % (sample 10) in CI with the extracted core and the bypass leaf. Before the comparator's reset switches got their own fast inverter and the replica went to eight instances, the same set gave 6.96 % and 11.2 % in two samples (doc/failures.rst), so the budget did not close there. The set is now the row ``cal_mismatch_hot`` of the project's configuration.
 
 What the crossings leave open
 -----------------------------
 
-- At ss_cold_bcs the search lands on code 29 of 31. The ten-sample set there (third command of ``make crossings``) gave codes 28 to 31 and a worst error of 3.63 %, so the budget closes, but one sample used the last code of the DAC.
-- S11 at ss_cold_bcs (-7.87 dB) is 0.87 dB inside the limit, so the locked ff_cold corner (-7.20 dB) stays the worst case.
+- At ss_cold_bcs the search lands on code 29 of 31, so a sample of the ten-sample set can use the last code of the DAC.
+- S11 at ss_cold_bcs (-7.91 dB) and ff_cold_wcs (-8.00 dB) stays inside the limit, and the locked ff_cold corner (-7.29 dB) stays the worst case.
+- The radar-mode DC step at ss_cold_bcs (0.080 V) is the largest of all cases, with 20 mV of margin.
