@@ -184,7 +184,7 @@ Further targets run outside CI, and their results are recorded in the documents 
 | model | the Verilog-A model of the amplifier |
 | rtl | `cal_sar`, the search logic |
 | flow | the OpenROAD flow of `cal_sar`: configuration, constraints and the bench script |
-| benches | ngspice decks, the model bench and its decks, the logic testbench, the shared balun and mixer models, the tone generator, the d_cosim wrapper and the lead-resistance run |
+| benches | ngspice decks, the model bench and its decks, the logic testbench, the shared balun and mixer models, the tone generator, the d_cosim wrapper and the review run of lead resistance |
 | scripts | noise figure, S-parameter and model-fitting procedures |
 | tests | Tcl tests of the scripts, their cases and the planted faults |
 | signoff | both configurations, the copies of the locked limits, and the pending list |
