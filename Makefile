@@ -169,10 +169,13 @@ leads: all
 # INPUT CEILINGS
 # Outside CI, recorded in the datasheet. In radar mode the stress tone of
 # bypass_tone is stepped, and in LNA mode lna_stress drives the open switches.
+# The levels run past the ceiling, where the stress row is missed and signoff
+# sim exits non-zero, so make goes on to the second sweep; each run prints its
+# figures or its error.
 CEILING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot_high_wcs
 
 ceiling: all
-	signoff sim $(CONFIG) bypass_tone --corner $(CEILING_CORNERS) --samples 0 -j 4 \
+	-signoff sim $(CONFIG) bypass_tone --corner $(CEILING_CORNERS) --samples 0 -j 4 \
 		--at stress_dbm=2,4,6,8,10,12 --out build/signoff/ceiling_radar
 	signoff sim $(CONFIG) lna_stress --corner $(CEILING_CORNERS) --samples 0 -j 4 \
 		--at stress_dbm=-14,-12,-10,-8,-6,-4 --out build/signoff/ceiling_lna

@@ -142,7 +142,7 @@ The two mode pins act through kit gates and need no clock edge. `pd` wins over `
 | 0 | 1 | radar | zero | closed | held at 0.87 vdda, header off | restarts when bypass falls if it rose during the search, otherwise holds the code |
 | 1 | x | power-down | zero | open | at vdda, header on | restarts when pd falls if it rose during the search, otherwise holds the code |
 
-The core current returns within 1 % of its calibrated value within 0.48 us of the fall of `bypass`. In radar mode the closed switches' gate-to-channel voltage reaches 1.32 V at about +4 dBm of input at the fast corners, and in LNA mode the open switches' drains follow the collectors, so signals above about -8 dBm belong in radar mode (doc/datasheet.rst).
+The core current returns within 1 % of its calibrated value within 0.48 us of the fall of `bypass`. In radar mode the closed switches' gate-to-channel voltage reaches 1.32 V at about +4 dBm of input at the fast corners. In LNA mode the open switches' drains follow the collectors and reach -0.45 V at about -6 dBm, so larger signals belong in radar mode (doc/datasheet.rst).
 
 ## Use
 
