@@ -425,7 +425,7 @@ In radar mode the bias is zeroed through the power-down path and ``bypass_switch
 Further figures of radar mode:
 
 - The gain at 27 GHz is -6.1 dB at tt from the two-tone transient (``tone_gain_db`` of ``bypass_tone``), and the band edges set the row. The IM3 slope between -30 and -25 dBm is 2.96-2.99 dB per dB at every corner.
-- The ``vdda`` current is 24 uA (ss_cold) to 102 uA (ff_hot_high_wcs), mostly the ``vload`` divider. The gate dividers draw about 7 uA from the logic gate that drives them, which no row measures.
+- The ``vdda`` current is 24 uA (ss_cold) to 102 uA (ff_hot_high_wcs). It flows in the ``vload`` divider and as leakage of the off devices, and no run splits it between them. The gate divider (about 180 kOhm) draws about 7 uA from the logic gate that drives it, which no row measures.
 - The input ceiling in radar mode is about +4 dBm of available power at 27 GHz. There the gate-to-channel voltage of the closed switches reaches 1.32 V at the fast corners (1.319 V at ff_cold and 1.326 V at ff_hot_high_wcs, at +4 dBm). It reaches 1.32 V at about +7.5 dBm at tt and +9.5 dBm at the slow corners. The channel ends reach -0.45 V, where their n+ junctions start to conduct at 85 C, at about +10 dBm at ss_hot and +10.5 dBm at ff_hot_high_wcs. These come from ``make ceiling`` (``bypass_tone`` with the tone stepped from +2 to +12 dBm), on the sources of the CI run.
 - In LNA mode the open series switches' drains follow the collectors through their blocking caps while the clamps hold the gates at vss. Their drains reach -0.45 V at about -6 dBm at ff_hot_high_wcs, and the gate-to-drain voltage reaches 1.32 V at about -4 dBm at ff_cold (``make ceiling``, ``lna_stress`` from -14 to -4 dBm). Signals above about -6 dBm belong in radar mode.
 - Calibration is not disturbed by radar mode: ``bypass_cycle`` lands the same code as ``top`` at every corner after a radar interval during the search, holds it across one after ``done``, and the core current stays at 1-4 nA during the interval.
