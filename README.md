@@ -34,7 +34,7 @@ The pair's emitters take the balun secondary (`rf_inp`, `rf_inn`) and its centre
 
 The calibrated core current is 8 vref / R_s, where R_s is the 0.97 kOhm rsil resistor in `bias_mirror`, so 3.3 mA at tt. A 139 fF cap_cmim across the emitters and the balun (0.44 nH primary, 0.16 nH secondary, k 0.75) set the input match. The search takes 59 cycles of the 0.5 MHz clock, two of them in the reset synchroniser.
 
-The leaf `bypass_switch` sits beside the core. In radar mode kit gates set `pd` OR `bypass` on the existing asynchronous bias-off path and on the search logic's `pd` input, and close the switches on `bypass` AND NOT `pd`:
+The leaf `bypass_switch` sits beside the core. Kit gates feed `pd` OR `bypass` to the existing asynchronous bias-off path and to the search logic's `pd` input, and close the switches on `bypass` AND NOT `pd`. The leaf holds:
 
 - a 4 um series sg13_lv NMOS and a 0.5 pF blocking cap_cmim from each emitter to its collector, because the emitters sit near 0 V and the collectors near 1.3 V
 - a termination across the emitters of two short rppd with a 20 um NMOS at the virtual ground between them
