@@ -99,7 +99,7 @@ Radar mode, every row the project's own:
 
 The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF PASS as well. The whole of `.ci/run` took 373 s of wall time on the 8-core machine (commit c170585, 260 s before the radar mode), and one `top` run takes about 30 s of CPU and 8600 time steps.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 15814 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF PASS as well. The whole of `.ci/run` took 373 s of wall time on the 8-core machine (commit c170585, 260 s before the radar mode), and 312 s in the last run (commit 792b5c0, which changed only documents and review targets and gave the same figures). One `top` run takes about 30 s of CPU and 8600 time steps.
 
 The margins in LNA mode are thin where the calibrated current is lowest and highest: 0.04 dB of NF at ss_hot and 0.29 dB of S11 at ff_cold. The bypass leaf's capacitance at the collectors and emitters took 0.13 dB of the NF margin, after the load coils were brought to 0.355 nH and C_in to 139 fF (design review B1, three attempts in doc/failures.rst). The calibrated current follows 1/R(rsil), so gm spreads about 3:1 over the corners. C_in is tuned with the core's emitter wiring counted, so the bare schematic, which has no wire loads, misses S11 at ff_cold by 0.04 dB. The extraction has no wire resistance: with the estimated lead resistance of the drawn core the NF at ss_hot is 5.83 dB (`make leads`, design review M2), which stays open in signoff/pending. In radar mode the thinnest margins are IIP3 (0.40 dB at ss_hot) and gate stress (55 mV at ff_hot_high_wcs), which the gate drive of 0.9 `vdd_logic` trades against each other. The S11 stretch goal at tt is missed by 0.27 dB. A stretch row gates nothing, so signoff prints it as a note.
 
