@@ -177,7 +177,7 @@ b=0
 body=vss
 model=rhigh
 spiceprefix=X}
-T {20 kOhm: the gate rides on its channel at RF} 560 -200 0 0 0.2 0.2 {}
+T {20 kOhm: keeps the drive and the divider off the gate at RF} 560 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -160 2 0 {name=l12 lab=gate_p}
 N 600 -160 600 -60 {lab=vgate}
 C {sg13g2_pr/rhigh.sym} 630 -60 1 0 {name=RGT

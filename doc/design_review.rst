@@ -255,7 +255,7 @@ The radar-mode plan was reviewed from the specification, the plan and the signed
    * - B2
      - A closed switch with its gate at vdd_logic sees vdd_logic plus the negative swing, up to 1.64 V at +10 dBm against 1.32 V.
      - major
-     - 20 kOhm gate resistors, clamps that hold each gate at vss in LNA mode only, and a divider that drives the gates at 0.9 of vdd_logic, so that the DC drive at the fast corners is 1.19 V.
+     - 20 kOhm gate resistors, clamps that hold each gate at vss in LNA mode only, and a divider that drives the gates at 0.9 of vdd_logic, so that the DC drive at the fast corners is 1.19 V. The clamps, off in radar mode, still hold the small switches' gates near AC ground, so the gates follow their channels only in part and the margin comes from the lower drive (doc/failures.rst).
      - ``bypass_stress`` at every corner in CI, 0 dBm at 27 GHz: 1.265 V at worst (ff_hot_high_wcs), 1.17 V at tt. The input ceiling from ``bypass_tone`` with the tone level stepped (``--at stress_dbm``) is in the datasheet.
    * - B3
      - With no current in R_drop in radar mode the collectors sit at vdda, VCE reaches 1.65 V and the mixer input steps by 0.17-0.20 V.
