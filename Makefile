@@ -179,13 +179,14 @@ plots: all
 # MODEL RECORDS
 # Outside CI. The model bench runs at every corner, and its parameters then
 # give the gain and NF over 20-35 GHz against the transistors, and IIP3 and
-# P1dB over the band. Results go to build/model_records.txt.
+# P1dB over the band. Results go to build/model_records.txt. A missed row
+# still leaves the parameters, and a run that left none fails the records.
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot_high_wcs
 
 .PHONY: model_records
 model_records: all
 	signoff sim $(CONFIG) model --corner $$(echo $(MODEL_CORNERS) | tr ' ' ,) --samples 0 -j 5 \
-		--out build/signoff/model_records
+		--out build/signoff/model_records || echo "model_records: the model bench misses a row"
 	mkdir -p build/model_records
 	for corner in $(MODEL_CORNERS); do \
 		{ tclsh benches/model_records.tcl build/signoff/model_records $$corner \

@@ -56,6 +56,30 @@ proc read_columns {path count} {
     return $result
 }
 
+# The two products of a two-tone phasor line (25.5, 26.5, 27.5 and 28.5 GHz,
+# cos and sin each) as {re im} pairs.
+proc products {phasors} {
+    list [lrange $phasors 0 1] [lrange $phasors 6 7]
+}
+
+# Worse product of a model run against the transistors' worse product, in dB.
+proc product_error_db {model transistor} {
+    set worst_model 0.0
+    set worst_transistor 0.0
+    foreach m $model t $transistor {
+        set worst_model [expr {max($worst_model, hypot([lindex $m 0], [lindex $m 1]))}]
+        set worst_transistor [expr {max($worst_transistor, hypot([lindex $t 0], [lindex $t 1]))}]
+    }
+    if {$worst_model <= 0 || $worst_transistor <= 0} {
+        fail "a two-tone run gave no third-order products"
+    }
+    expr {20 * log10($worst_model / $worst_transistor)}
+}
+
+# The cubic term is fitted with two tones at fit_dbm, where the mixer's input
+# pair is still in its cubic region.
+set fit_dbm -45.0
+
 set transistor_lines {
     ".include spice/lna_analog.spice"
     ".include benches/bench_models.spice"
@@ -74,8 +98,8 @@ run_deck transistor_noise_series "pipcal-lna model extraction: input noise from 
     $transistor_lines transistor_noise_series.spice {noise_short.dat noise_resistive.dat noise_reactive.dat}
 run_deck transistor_noise_open "pipcal-lna model extraction: input noise from a current source" \
     $transistor_lines transistor_noise_open.spice noise_open.dat
-run_deck transistor_tone "pipcal-lna model extraction: 27 GHz tone at two levels" \
-    $transistor_lines transistor_tone.spice tone.txt
+run_deck transistor_tone "pipcal-lna model extraction: two tones in the cubic region" \
+    [list {*}$transistor_lines ".param tone_dbm=$fit_dbm"] transistor_tone.spice tone.txt
 
 set output_bias [lindex [read_words [file join $run bias.txt] output_bias 1] 0]
 set gain_rows [read_columns [file join $run gain.dat] 2]
@@ -89,8 +113,7 @@ foreach condition {short resistive reactive open} {
     set rows [read_rows [file join $run noise_$condition.dat] 2]
     set noise($condition) [expr {[lindex $rows 0 1] ** 2}]
 }
-lassign [read_words [file join $run tone.txt] tone 2] small_gain large_gain
-set compression [expr {1 - $large_gain / $small_gain}]
+set transistor_products [products [read_words [file join $run tone.txt] tone 8]]
 
 # OUTPUT ADMITTANCE
 set output_rows {}
@@ -126,43 +149,26 @@ proc model_card {cubic} {
 }
 
 # THIRD-ORDER TERM
-# The cubic coefficient is fitted so that the model compresses between the two
-# tone levels as the transistors did. Compression is close to linear in it.
-proc model_compression {cubic} {
-    run_deck model_tone "pipcal-lna model: 27 GHz tone at two levels" \
-        [list {*}$::model_lines [model_card $cubic]] model_tone.spice tone.txt
-    lassign [read_words [file join $::run tone.txt] tone 2] small large
-    expr {1 - $large / $small}
+# The mixer's input pair is in both runs, so its own products are not counted
+# twice. A unit term of 100 /V^2 moves the products by about as much as the
+# pair does, well above the transient's resolution and still in the cubic
+# region.
+proc model_products {cubic} {
+    run_deck model_tone "pipcal-lna model: two tones in the cubic region" \
+        [list {*}$::model_lines ".param tone_dbm=$::fit_dbm" [model_card $cubic]] model_tone.spice tone.txt
+    products [read_words [file join $::run tone.txt] tone 8]
 }
 
-set cubic_low 0.0
-set compression_low [model_compression $cubic_low]
-set cubic_high 1.0
-set compression_high [model_compression $cubic_high]
-for {set step 0} {$step < 6} {incr step} {
-    if {$compression_high == $compression_low} {
-        fail "the model's compression does not follow its cubic term"
-    }
-    set cubic [expr {$cubic_low + ($compression - $compression_low) * ($cubic_high - $cubic_low) / ($compression_high - $compression_low)}]
-    set compression_model [model_compression $cubic]
-    set cubic_low $cubic_high
-    set compression_low $compression_high
-    set cubic_high $cubic
-    set compression_high $compression_model
-    if {abs($compression_model - $compression) <= 0.01 * abs($compression) + 1e-5} {
-        break
-    }
-}
-if {abs($compression_model - $compression) > 0.01 * abs($compression) + 1e-5} {
-    fail "the cubic term did not converge (model $compression_model, transistors $compression)"
-}
+set cubic_unit 100.0
+set cubic [fit_cubic $transistor_products [model_products 0.0] [model_products $cubic_unit] $cubic_unit]
+set model_fit_products [model_products $cubic]
 set card [model_card $cubic]
 write_text [file join $run model.params] "$card\n"
 
 # MODEL RUNS
 run_deck model_small "pipcal-lna model: gain and noise" [list {*}$model_lines $card] model_small.spice {model_gain.dat model_noise.dat}
-set iip3 [two_tone_iip3 $run model_two_tone [join [list "pipcal-lna model: two tones about 27 GHz" \
-    ".include $::env(SIGNOFF_HEADER)" {*}$model_lines $card] \n] $f0 -20.0]
+lassign [two_tone_iip3 $run model_two_tone [join [list "pipcal-lna model: two tones about 27 GHz" \
+    ".include $::env(SIGNOFF_HEADER)" {*}$model_lines $card] \n] $f0] iip3 im3_slope
 
 set model_rows [read_columns [file join $run model_gain.dat] 2]
 set model_gain_db [row_gain_db [row_at $model_rows $f0]]
@@ -178,5 +184,7 @@ puts [format "transistor_gain_db = %.4f" $transistor_gain_db]
 puts [format "model_gain_db = %.4f" $model_gain_db]
 puts [format "gain_error_db = %.4f" [expr {abs($model_gain_db - $transistor_gain_db)}]]
 puts [format "band_gain_error_db = %.4f" $band_gain_error]
-puts [format "compression_db = %.4f" [expr {-20 * log10(1 - $compression)}]]
+puts [format "cubic_per_v2 = %.4g" $cubic]
+puts [format "im3_fit_error_db = %.3f" [product_error_db $model_fit_products $transistor_products]]
+puts [format "im3_slope = %.3f" $im3_slope]
 puts [format "iip3_dbm = %.3f" $iip3]

@@ -101,12 +101,19 @@ foreach folder [list [file join $out spec model [lindex $argv 1]]] {
     }
     puts [format "largest gap over 20-35 GHz: gain %.2f dB, NF %.2f dB" $gain_gap $nf_gap]
 
-    puts "== $corner: model IIP3 and input P1dB over the band"
-    puts [format "%8s %10s   %s" GHz IIP3_dBm P1dB_dBm]
+    puts "== $corner: model IIP3 at -45 dBm a tone, with its IM3 slope to -40 dBm, and input P1dB over the band"
+    puts [format "%8s %10s %10s   %s" GHz IIP3_dBm slope P1dB_dBm]
     foreach frequency $band_frequencies {
-        set iip3 [two_tone_iip3 $folder two_tone_[expr {round($frequency / 1e7)}] \
-            [deck_head $folder {pipcal-lna model record: two tones}] $frequency -20.0]
+        lassign [two_tone_levels $folder two_tone_[expr {round($frequency / 1e7)}] \
+            [deck_head $folder {pipcal-lna model record: two tones}] $frequency] levels fundamentals products
+        set iip3 [intercept_dbm [lindex $levels 0] [lindex $fundamentals 0] [lindex $products 0]]
+        set slope [expr {20 * log10([lindex $products 1] / [lindex $products 0]) / ([lindex $levels 1] - [lindex $levels 0])}]
+        if {$slope < 2.7 || $slope > 3.3} {
+            set slope [format "%.2f (outside 3 +- 0.3)" $slope]
+        } else {
+            set slope [format %.2f $slope]
+        }
         set p1db [compression_point $folder $frequency]
-        puts [format "%8.2f %10.2f   %s" [expr {$frequency / 1e9}] $iip3 $p1db]
+        puts [format "%8.2f %10.2f %10s   %s" [expr {$frequency / 1e9}] $iip3 $slope $p1db]
     }
 }

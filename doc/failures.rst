@@ -269,3 +269,23 @@ C_in's leads cost 0.2 dB
 
 Base loop 2 % over its budget
    The base loop is 0.716 ohm a side at the high values and 85 C against 0.7 ohm. The pieces grew from 8.16 to 9.47 um for 545 fF, which lengthens the strips to the far tier by about 1.3 um. The NF at the binding corner is 4.88 dB with it, so the 0.016 ohm (about 0.001 dB) was left.
+
+LNA-mode IIP3 with the mixer load
+---------------------------------
+
+These notes come from ``signoff sim`` runs of the ``lna_tone``, ``model``, ``ac``, ``noise`` and ``sparam`` benches on the extracted core (capacitance only), on 2026-12-23.
+
+IIP3 read where the mixer's pair switches
+   The model row gave +1.91 dBm at tt and +1.28 dBm at worst, from two tones of -20 dBm each and a cubic term fitted to the gain change between -40 and -15 dBm. At those levels the mixer's input pair already switches, and its products rise by about 0.5 dB per dB, so the intercept came out about 20 dB high. A two-tone transient on the transistors, with the mixer load and the calibrated code, gives -18.55 dBm at ff_cold at -45 dBm a tone, where the products rise by 2.76 dB per dB up to -40 dBm. Both the ``lna_tone`` row and the model now read the intercept at -45 dBm and give no figure when the slope between -45 and -40 dBm leaves 3 +- 0.3, and the model's cubic term is fitted to the transistors' products at -45 dBm. The model then agrees with the transistors within 0.25 dB of products at every corner. The row misses at four corners of five.
+
+   The products come from the mixer's undegenerated input pair, not from the amplifier. With the pair's tail at 1 nA the same run gives +7.1 dBm at ff_cold, and 0.6 V more on the pair's collectors moves it by 0.1 dB, so the base-collector junction plays no part. The pair's base charge follows its collector current, and its nonlinear part flows into the load's resonant impedance. ff_cold, with the highest gain and the smallest thermal voltage, is the worst corner.
+
+   - Attempt 1, a lower load Q. R_L went from 5 to 7.5 ohm. IIP3 at ff_cold rose from -18.55 to -17.61 dBm while the band gain at ss_hot fell from 11.49 to 11.20 dB, 1.5 dB of IIP3 for each dB of gain. The gain row's margin at ss_hot (1.24 dB with the wires) buys under 2 dB.
+
+   - Attempt 2, feedback that grows with gm. A 20 fF cap_cmim from each collector to its own base turns the collector swing into a collector current, so the load is damped by about gm times the capacitive ratio. IIP3 became -11.39 dBm at ff_cold, -6.09 dBm at tt and -2.16 dBm at ss_hot, with NF and S11 held (4.65 dB at ss_hot, -8.04 dB at ff_cold). The band gain at ss_hot fell to 8.01 dB, because the damping grew only 1.9 times from ss_hot to ff_cold while gm grew 2.8 times.
+
+   - Attempt 3, the feedback with a higher-Q tank. R_L at 80 um width (half the resistance) with 12 or 20 fF of feedback and 0.35 or 0.32 nH coils gave at best -10.57 dBm at ff_cold with 7.52 dB of band gain at ss_hot, and -13.06 dBm with 8.63 dB. The wider resistor's capacitance took back what its lower resistance gave.
+
+   - A fourth run moved the balun primary to 0.25 and 0.45 nH. IIP3 at ff_cold moved by 0.4 dB either way, while S11 at ff_cold went to -6.11 dB or NF at ss_hot to 4.91 dB.
+
+   Over these runs IIP3 at ff_cold plus 1.5 times the 27 GHz gain at ff_cold stays near 12.3 dBm, and the feedback raises that by at most 2 dB. At ss_hot the band's lowest gain lies 3.15 dB under its 27 GHz gain with the wires. Meeting -10 dBm at ff_cold and 10 dB at ss_hot together therefore needs the 27 GHz gain of ff_cold within about 1.8 dB of that of ss_hot, where it is 6.2 dB above. That spread follows gm (2.8 times from ss_hot to ff_cold), which the rsil calibration law and the thermal voltage set, and the step-down balun drives the emitters as a voltage, so the transfer follows gm too. Degeneration in the mixer's input pair, or a buffer between the load and the mixer, would remove the cause, and neither belongs to the amplifier as the specification describes it. The landed circuit is left as it was. The rows iip3 and iip3_transistor stay on the pending list with their figures, -18.53 and -18.55 dBm at ff_cold.

@@ -61,16 +61,27 @@ proc tone_amplitude {dbm} {
 
 # TWO TONES
 # IIP3 of the model about a centre frequency on the 0.25 GHz grid, from two
-# tones 0.5 GHz apart at tone_dbm each. head holds the title, the includes and
-# the model card.
-proc two_tone_iip3 {folder name head frequency tone_dbm} {
-    set amplitude [tone_amplitude $tone_dbm]
-    set lower [expr {$frequency - 0.25e9}]
-    set upper [expr {$frequency + 0.25e9}]
-    set text "$head
+# tones 1 GHz apart, at -45 dBm each where the mixer's input pair is still in
+# its cubic region, with the products' slope checked up to -40 dBm. head holds
+# the title, the includes and the model card. Returns {iip3 slope}.
+proc two_tone_iip3 {folder name head frequency} {
+    intercept_with_slope {*}[two_tone_levels $folder $name $head $frequency]
+}
+
+# Tone and worse product amplitudes at both levels, as
+# {levels fundamentals products}.
+proc two_tone_levels {folder name head frequency} {
+    set lower [expr {$frequency - 0.5e9}]
+    set upper [expr {$frequency + 0.5e9}]
+    set levels {-45.0 -40.0}
+    set fundamentals {}
+    set products {}
+    foreach tone_dbm $levels {
+        set amplitude [tone_amplitude $tone_dbm]
+        set text "$head
 [model_fixture "vtone1 emf tone 0 sin(0 $amplitude $lower)\nvtone2 tone 0 0 sin(0 $amplitude $upper)"]
 .control
-tran 0.25p 5n
+tran 0.5p 5n 0 0.5p
 let output = v(rf_outp) - v(rf_outn)
 [dft_lines lower $lower]
 [dft_lines upper $upper]
@@ -80,11 +91,14 @@ echo \"two_tone \$&lower \$&upper \$&lower_im3 \$&upper_im3\"
 .endc
 .end
 "
-    if {[catch {run_ngspice $folder $name $text} log]} {
-        fail $log
+        if {[catch {run_ngspice $folder $name $text} log]} {
+            fail $log
+        }
+        if {![regexp {two_tone (\S+) (\S+) (\S+) (\S+)} $log - a b c d]} {
+            fail "$folder/$name.sp printed no two-tone result"
+        }
+        lappend fundamentals [expr {($a + $b) / 2}]
+        lappend products [expr {max($c, $d)}]
     }
-    if {![regexp {two_tone (\S+) (\S+) (\S+) (\S+)} $log - a b c d]} {
-        fail "$folder/$name.sp printed no two-tone result"
-    }
-    intercept_dbm $tone_dbm [expr {($a + $b) / 2}] [expr {($c + $d) / 2}]
+    list $levels $fundamentals $products
 }

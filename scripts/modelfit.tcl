@@ -89,6 +89,72 @@ proc intercept_dbm {tone_dbm fundamental product} {
     expr {$tone_dbm + 10 * log10($fundamental / $product)}
 }
 
+# The intercept holds only where the products rise 3 dB per dB of input, so
+# it is read at the lower of two levels and the slope between them must lie
+# within 3 +- 0.3. The levels may come in either order.
+# Returns {iip3 slope}.
+proc intercept_with_slope {levels fundamentals products} {
+    if {[llength $levels] != 2 || [llength $fundamentals] != 2 || [llength $products] != 2} {
+        fail "two levels, two fundamentals and two products are needed, not '$levels' '$fundamentals' '$products'"
+    }
+    foreach value [concat $levels $fundamentals $products] {
+        if {![is_number $value]} {
+            fail "two-tone figure '$value' is not a number"
+        }
+    }
+    if {[lindex $levels 0] > [lindex $levels 1]} {
+        set order {1 0}
+    } else {
+        set order {0 1}
+    }
+    lassign [lmap i $order {lindex $levels $i}] low high
+    lassign [lmap i $order {lindex $fundamentals $i}] fundamental_low fundamental_high
+    lassign [lmap i $order {lindex $products $i}] product_low product_high
+    if {$high - $low < 1.0} {
+        fail "the two tone levels $low and $high dBm are less than 1 dB apart"
+    }
+    set iip3 [intercept_dbm $low $fundamental_low $product_low]
+    intercept_dbm $high $fundamental_high $product_high
+    set slope [expr {20 * log10($product_high / $product_low) / ($high - $low)}]
+    if {$slope < 2.7 || $slope > 3.3} {
+        fail [format "the third-order products rise %.3f dB per dB between %g and %g dBm, outside 3 +- 0.3" $slope $low $high]
+    }
+    list $iip3 $slope
+}
+
+# CUBIC TERM
+# In the cubic region each product is a phasor linear in the model's cubic
+# term: P(a3) = P(0) + a3 (P(unit) - P(0)) / unit. The term is the real value
+# that brings both products nearest the transistors' in least squares. Each
+# argument lists the products as {re im} pairs.
+proc fit_cubic {transistor zero unit_run unit} {
+    if {[llength $transistor] != [llength $zero] || [llength $zero] != [llength $unit_run] || [llength $zero] == 0} {
+        fail "the product lists '$transistor', '$zero' and '$unit_run' do not match"
+    }
+    set numerator 0.0
+    set denominator 0.0
+    foreach target $transistor base $zero step $unit_run {
+        foreach value [concat $target $base $step] {
+            if {![is_number $value]} {
+                fail "product phasor '$value' is not a number"
+            }
+        }
+        if {[llength $target] != 2 || [llength $base] != 2 || [llength $step] != 2} {
+            fail "a product phasor is not a {re im} pair"
+        }
+        set d_re [expr {[lindex $step 0] - [lindex $base 0]}]
+        set d_im [expr {[lindex $step 1] - [lindex $base 1]}]
+        set r_re [expr {[lindex $target 0] - [lindex $base 0]}]
+        set r_im [expr {[lindex $target 1] - [lindex $base 1]}]
+        set numerator [expr {$numerator + $d_re * $r_re + $d_im * $r_im}]
+        set denominator [expr {$denominator + $d_re * $d_re + $d_im * $d_im}]
+    }
+    if {$denominator <= 0} {
+        fail "the model's products do not follow its cubic term"
+    }
+    expr {$unit * $numerator / $denominator}
+}
+
 # GAIN ROWS
 # Rows are {frequency re im} of a complex voltage gain, as the model bench
 # reads them from wrdata files.

@@ -95,6 +95,76 @@ test intercept-floor {products below the resolution fail} -body {
     list $code [string match "*below the transient's resolution*" $output]
 } -result {1 1}
 
+# INTERCEPT WITH SLOPE
+# A cubic source with IIP3 at 0 dBm: products 90 dB down at -45 dBm and 80 dB
+# down at -40 dBm, 3 dB per dB. The lower level is read in either order.
+foreach {name levels fundamentals products} {
+    rising {-45.0 -40.0} {1.0 1.7782794} {3.1622777e-5 1.7782794e-4}
+    falling {-40.0 -45.0} {1.7782794 1.0} {1.7782794e-4 3.1622777e-5}
+} {
+    test intercept_with_slope-$name "a cubic source's IIP3 and slope come back, levels $name" -body {
+        lassign [run_fit "puts \[intercept_with_slope {$levels} {$fundamentals} {$products}\]"] code output
+        lassign $output iip3 slope
+        list $code [expr {abs($iip3) < 1e-4}] [expr {abs($slope - 3.0) < 1e-4}]
+    } -result {0 1 1}
+}
+
+test intercept_with_slope-switched {products that rise 2 dB per dB fail} -body {
+    lassign [run_fit "puts \[intercept_with_slope {-45.0 -40.0} {1.0 1.7782794} {3.1622777e-5 1.0e-4}\]"] code output
+    list $code [string match "*rise 2.000 dB per dB*outside 3 +- 0.3*" $output]
+} -result {1 1}
+
+test intercept_with_slope-doubled {products that rise 6 dB per dB fail} -body {
+    lassign [run_fit "puts \[intercept_with_slope {-45.0 -40.0} {1.0 1.7782794} {3.1622777e-5 1.0e-3}\]"] code output
+    list $code [string match "*outside 3 +- 0.3*" $output]
+} -result {1 1}
+
+test intercept_with_slope-garbled {a missing product fails} -body {
+    lassign [run_fit "puts \[intercept_with_slope {-45.0 -40.0} {1.0 1.7782794} {3.1622777e-5}\]"] code output
+    list $code [string match "*two products are needed*" $output]
+} -result {1 1}
+
+test intercept_with_slope-level {a level that is not a number fails} -body {
+    lassign [run_fit "puts \[intercept_with_slope {-45.0 x} {1.0 1.7782794} {3.1622777e-5 1.7782794e-4}\]"] code output
+    list $code [string match "*'x' is not a number*" $output]
+} -result {1 1}
+
+# CUBIC TERM
+# Products P(a3) = P(0) + a3 D with D per unit term. The transistors' products
+# are made with a3 = -7.5 and with 2.5, so a factor of 2 or a sign slip fails.
+proc product_case {a3} {
+    set zero {{1.0e-4 -2.0e-4} {-3.0e-5 1.5e-4}}
+    set step {{2.0e-6 1.0e-6} {-1.0e-6 3.0e-6}}
+    set unit 100.0
+    set target {}
+    set unit_run {}
+    foreach base $zero delta $step {
+        lappend target [list [expr {[lindex $base 0] + $a3 * [lindex $delta 0]}] [expr {[lindex $base 1] + $a3 * [lindex $delta 1]}]]
+        lappend unit_run [list [expr {[lindex $base 0] + $unit * [lindex $delta 0]}] [expr {[lindex $base 1] + $unit * [lindex $delta 1]}]]
+    }
+    list $target $zero $unit_run $unit
+}
+
+foreach a3 {-7.5 2.5} {
+    test fit_cubic-$a3 "the cubic term $a3 comes back" -body {
+        lassign [product_case $a3] target zero unit_run unit
+        lassign [run_fit "puts \[fit_cubic {$target} {$zero} {$unit_run} $unit\]"] code output
+        list $code [expr {abs($output - $a3) < 1e-9}]
+    } -result {0 1}
+}
+
+test fit_cubic-flat {products that do not follow the term fail} -body {
+    lassign [product_case 1.0] target zero unit_run unit
+    lassign [run_fit "puts \[fit_cubic {$target} {$zero} {$zero} $unit\]"] code output
+    list $code [string match "*do not follow its cubic term*" $output]
+} -result {1 1}
+
+test fit_cubic-garbled {a product that is not a pair fails} -body {
+    lassign [product_case 1.0] target zero unit_run unit
+    lassign [run_fit "puts \[fit_cubic {{1.0e-4} {2.0e-4 1.0e-4}} {$zero} {$unit_run} $unit\]"] code output
+    list $code [string match "*not a {re im} pair*" $output]
+} -result {1 1}
+
 # BAND GAIN ERROR
 # Transistor gain 10 (6 + j8) everywhere. The model is 0.5 dB high at one edge
 # and 0.3 dB low at the other, in both orders, and 3 dB off at 27 GHz, which
