@@ -16,7 +16,7 @@ Each figure is marked with its source:
 - RTL: the Icarus testbench of ``cal_sar``
 - flow: the routed ``cal_sar`` from the kit's stock OpenROAD flow
 
-Unless a row names a make target, the figure comes from ``signoff run`` in ``.ci/run`` on a clean clone with an empty HOME (commit ebd312e on 2026-12-23, both configurations ended in SIGNOFF PASS, 486 s of wall time). The bypass leaf is simulated from its schematic with estimated wire loads, like the other leaves beside the core. The corners are tt (1.5 V, 27 C), ss_cold (1.35 V, -40 C, wcs passives), ss_hot (1.35 V, 85 C, wcs), ff_cold (1.65 V, -40 C, bcs) and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs). The logic supply follows as 1.2, 1.08, 1.08, 1.32 and 1.32 V.
+Unless a row names a make target, the figure comes from ``signoff run`` in ``.ci/run`` on a clean clone with an empty HOME (commit ebd312e on 2026-12-23, both configurations ended in SIGNOFF PASS, 486 s of wall time). The two IIP3 rows at 27 GHz come from ``signoff sim`` of the ``lna_tone`` and ``model`` benches at the five corners on the sources of commit d07ef73, which read the intercept in the cubic region and changed no circuit. Both miss -10 dBm at four corners and stand on the pending list, so the models configuration now ends in SIGNOFF OPEN. The bypass leaf is simulated from its schematic with estimated wire loads, like the other leaves beside the core. The corners are tt (1.5 V, 27 C), ss_cold (1.35 V, -40 C, wcs passives), ss_hot (1.35 V, 85 C, wcs), ff_cold (1.65 V, -40 C, bcs) and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs). The logic supply follows as 1.2, 1.08, 1.08, 1.32 and 1.32 V.
 
 Pins
 ----
@@ -239,11 +239,16 @@ LNA mode. The radar-mode rows follow in their own section.
      - 79.8 deg
      - 77.4 deg (ff_cold)
      - extraction
-   * - IIP3 at 27 GHz
+   * - IIP3 at 27 GHz, at -45 dBm a tone, mixer load
      - >= -10 dBm
-     - 1.91 dBm
-     - 1.28 dBm (ff_hot_high_wcs)
+     - -13.02 dBm
+     - -18.53 dBm (ff_cold), missed
      - model
+   * - the same from two tones in a transient (own row)
+     - >= -10 dBm
+     - -12.99 dBm
+     - -18.55 dBm (ff_cold), missed
+     - extraction
    * - model against transistor gain at 27 GHz
      - <= 1 dB
      - 0.0003 dB
@@ -347,15 +352,15 @@ Further figures
    * - search restarted by ``pd`` during the search
      - 76 cycles from reset to ``done`` with ``pd`` from 31.5 to 37.5 us, same code as without ``pd``
      - extraction, ``pd_cycle`` in CI
-   * - IIP3 over the band
-     - -0.04 dBm (ff_hot_high_wcs, 24.25 GHz) at worst
-     - model, ``make model_records`` on the sources of commit ebd312e
+   * - IIP3 over the band, at -45 dBm a tone
+     - -19.95 dBm at worst (ff_cold, 24.25 GHz, where the products rise only 2.55 dB per dB); -10 dBm is met only from 27 GHz up at ss_hot, from 28.25 GHz up at ss_cold and at 29.5 GHz at tt and ff_hot_high_wcs (doc/model.rst)
+     - model, ``make model_records`` on the sources of commit d07ef73
    * - input P1dB over the band
-     - -6.4 to 4.4 dBm, an upper bound because the model has no clipping
-     - model, ``make model_records`` on the sources of commit ebd312e
+     - not given: the cubic term is fitted at -45 dBm and the model has no clipping
+     - model, ``make model_records`` on the sources of commit d07ef73
    * - gain and NF, model against transistors over 20-35 GHz
      - within 0.17 dB and 0.31 dB at every corner
-     - model and extraction, ``make model_records`` on the sources of commit ebd312e
+     - model and extraction, ``make model_records`` on the sources of commit d07ef73
    * - leads of the RF nets, lumped a side for equal device currents
      - emitter 0.157 ohm, base loop 0.433 ohm, collector 0.073 ohm at typical values and 27 C; 0.300, 0.717 and 0.111 ohm at the high values and 85 C (budget 0.4, 0.7 and 0.3 ohm)
      - GDS, ``layout/wires.py`` in ``make all`` of the CI run
@@ -366,7 +371,7 @@ Further figures
      - 2210 um2 in 135 cells, before fill
      - flow, ``flow`` bench in CI
 
-The noise figure is taken from ``.noise`` with the port held at 290 K. ngspice has no periodic noise analysis and its devices are silent in transient, so the calibration logic and comparator add no noise to these figures. They are idle after ``done`` except for the clock.
+The IIP3 in LNA mode is set by the mixer's undegenerated input pair, whose nonlinear base charge flows into the load, so it falls as the gain rises and is lowest at ff_cold (doc/failures.rst). The noise figure is taken from ``.noise`` with the port held at 290 K. ngspice has no periodic noise analysis and its devices are silent in transient, so the calibration logic and comparator add no noise to these figures. They are idle after ``done`` except for the clock.
 
 Radar mode
 ----------

@@ -211,6 +211,11 @@ The circuit was read again after the model, the logic, the flow and the datashee
      - minor
      - ``core_noise`` instantiates ``bias_mirror`` with its supply and input at vref, so its own R_s carries vref alone. ``vi_loop`` reads R_ref from the voltage and current of vi_ref's own resistor.
      - Both benches before and after at tt, ss_hot and ff_cold (``signoff sim``, core as drawn before the C_in retune): core_nf 3.7095, 4.8209 and 2.6845 dB both times, vi_loop phase margin 79.72, 81.89 and 77.38 degrees both times, I_ref error within 1e-6 percentage points.
+   * - M4
+     - The model's IIP3 was taken at -20 dBm, where the mixer's pair switches, and read about 20 dB high.
+     - major
+     - Read at -45 dBm, slope checked, cubic fitted there.
+     - ``lna_tone`` and ``model``: -18.55 dBm at ff_cold, unmet (doc/failures.rst).
 
 M2, lead resistance of the drawn core
    The first estimate took the kit's typical sheet and cut values (110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 9 ohm a via cut) over the drawn buses and came to 2.6 ohm emitter, 8.7 ohm base and 0.3 ohm collector a side. It gave NF 5.83 dB at ss_hot through ``make leads``, which put three lumped resistors a side into a noise run. The same drawing read from its GDS with KLayout's resistance extractor gave 2.71, 18.5 and 0.84 ohm, because single Via2 cuts at the riser ends, a five-cut stack at the coupling capacitor and two Via1 cuts at each base carry most of the base resistance. ``make leads`` and its typed resistances were retired for the ``wired`` bench.

@@ -278,7 +278,7 @@ These notes come from ``signoff sim`` runs of the ``lna_tone``, ``model``, ``ac`
 IIP3 read where the mixer's pair switches
    The model row gave +1.91 dBm at tt and +1.28 dBm at worst, from two tones of -20 dBm each and a cubic term fitted to the gain change between -40 and -15 dBm. At those levels the mixer's input pair already switches, and its products rise by about 0.5 dB per dB, so the intercept came out about 20 dB high. A two-tone transient on the transistors, with the mixer load and the calibrated code, gives -18.55 dBm at ff_cold at -45 dBm a tone, where the products rise by 2.76 dB per dB up to -40 dBm. Both the ``lna_tone`` row and the model now read the intercept at -45 dBm and give no figure when the slope between -45 and -40 dBm leaves 3 +- 0.3, and the model's cubic term is fitted to the transistors' products at -45 dBm. The model then agrees with the transistors within 0.25 dB of products at every corner. The row misses at four corners of five.
 
-   The products come from the mixer's undegenerated input pair, not from the amplifier. With the pair's tail at 1 nA the same run gives +7.1 dBm at ff_cold, and 0.6 V more on the pair's collectors moves it by 0.1 dB, so the base-collector junction plays no part. The pair's base charge follows its collector current, and its nonlinear part flows into the load's resonant impedance. ff_cold, with the highest gain and the smallest thermal voltage, is the worst corner.
+   The products come from the mixer's undegenerated input pair, not from the amplifier. With the pair's tail at 1 nA the products at ff_cold and -45 dBm lie 100 dB under the tones instead of 53 dB, near the transient's resolution, and 0.6 V more on the pair's collectors moves IIP3 by 0.07 dB, so the base-collector junction plays no part. The pair's base charge follows its collector current, and its nonlinear part flows into the load's resonant impedance. ff_cold, with the highest gain and the smallest thermal voltage, is the worst corner.
 
    - Attempt 1, a lower load Q. R_L went from 5 to 7.5 ohm. IIP3 at ff_cold rose from -18.55 to -17.61 dBm while the band gain at ss_hot fell from 11.49 to 11.20 dB, 1.5 dB of IIP3 for each dB of gain. The gain row's margin at ss_hot (1.24 dB with the wires) buys under 2 dB.
 

@@ -43,7 +43,7 @@ The ``model`` bench (``benches/model.tcl``, a command bench) takes every paramet
 
 The cubic term ``a3`` is then fitted in the same fixture, with the same mixer load and the same two tones. At -45 dBm a tone the mixer's input pair is still in its cubic region, so each product is a phasor linear in ``a3``. Two model runs (``a3`` of 0 and 100 /V^2) give that line, and ``a3`` is the real value that brings both products nearest the transistors' in least squares. The mixer load's own products are therefore in every run and are not counted twice. They are most of the products, because the mixer's undegenerated pair puts its nonlinear base charge into the load (doc/failures.rst), so ``a3`` is small, and its sign changes with the corner. A third run at the fitted ``a3`` checks the fit, and the bench prints the gap of the worse product as ``im3_fit_error_db``.
 
-The parameters are written to ``model.params`` in the run folder. At tt (``make model_records``, sources of commit ebd312e): gm -48.3 mS, G11 49.9 mS, C11 274 fF, R_L 9.29 ohm and L_L 0.352 nH per side (the drawn 5 ohm with the coil's 4.9 ohm of loss, and the 0.35 nH coil), ``en`` 0.45 nV/rtHz, ``iu`` 6.3 pA/rtHz. With the fit above (``signoff sim`` on 2026-12-23, same sources) a3 is -7.27 /V^2 at tt and lies between -10.9 and +6.3 /V^2 over the five corners, with the worse product within 0.25 dB of the transistors'.
+The parameters are written to ``model.params`` in the run folder. At tt (``make model_records``, sources of commit d07ef73): gm -48.3 mS, G11 49.9 mS, C11 274 fF, R_L 9.29 ohm and L_L 0.352 nH per side (the drawn 5 ohm with the coil's 4.9 ohm of loss, and the 0.35 nH coil), ``en`` 0.45 nV/rtHz, ``iu`` 6.3 pA/rtHz. a3 is -7.27 /V^2 at tt and lies between -10.9 and +6.3 /V^2 over the five corners, with the worse product within 0.25 dB of the transistors'.
 
 Figures
 -------
@@ -60,9 +60,9 @@ Because the admittances are taken at 27 GHz, ``gain_error_db`` stays near zero b
 Records
 -------
 
-``make model_records`` runs the model bench at the five corners and then, from each corner's ``model.params``, compares gain and NF over 20-35 GHz with the transistors, and runs the model for IIP3 (two tones 0.5 GHz apart) and input P1dB (1 dB steps) at five frequencies across the band. The model has no clipping, so its P1dB holds only while the output swing stays inside the supply. The table gives the output swing (differential peak) at the P1dB, and a level whose run stopped is recorded as such.
+``make model_records`` runs the model bench at the five corners and then, from each corner's ``model.params``, compares gain and NF over 20-35 GHz with the transistors, and runs the model for IIP3 (two tones 1 GHz apart, read at -45 dBm a tone with the products' slope to -40 dBm) and input P1dB (1 dB steps) at five frequencies across the band.
 
-The figures below are from ``make model_records`` on 2026-12-23 on the sources of commit ebd312e (the redrawn core and the retuned match), with the bypass leaf present and off, and the parameters taken from the extracted core at each corner.
+The figures below are from ``make model_records`` on 2026-12-23 on the sources of commit d07ef73 (the redrawn core and the retuned match, with the cubic term fitted at -45 dBm), with the bypass leaf present and off, and the parameters taken from the extracted core at each corner.
 
 .. list-table:: Gain and NF over 20-35 GHz, largest gap between model and transistors
    :header-rows: 1
@@ -86,7 +86,7 @@ The figures below are from ``make model_records`` on 2026-12-23 on the sources o
      - 0.08 dB
      - 0.31 dB
 
-.. list-table:: Model IIP3 and input P1dB over the band (dBm, with the output swing at P1dB)
+.. list-table:: Model IIP3 at -45 dBm a tone, with the products' slope to -40 dBm in dB per dB (dBm)
    :header-rows: 1
 
    * - GHz
@@ -96,34 +96,36 @@ The figures below are from ``make model_records`` on 2026-12-23 on the sources o
      - ff_cold
      - ff_hot_high_wcs
    * - 24.25
-     - 0.65 / -5.2 (1.71 V)
-     - 1.84 / -4.4 (1.71 V)
-     - 0.66 / -5.0 (1.23 V)
-     - 1.87 / -3.6 (2.59 V)
-     - -0.04 / -6.4 (1.46 V)
+     - -15.36 (2.87)
+     - -14.17 (2.95)
+     - -11.40 (2.94)
+     - -19.95 (2.55)
+     - -15.44 (2.86)
    * - 25.5
-     - 1.34 / -2.7 (2.09 V)
-     - 2.79 / -2.2 (1.85 V)
-     - 1.42 / -3.3 (1.31 V)
-     - 1.95 / -3.5 (2.64 V)
-     - 0.66 / -3.7 (1.92 V)
+     - -15.21 (2.91)
+     - -12.98 (2.98)
+     - -10.40 (2.91)
+     - -19.70 (2.57)
+     - -15.22 (2.88)
    * - 27
-     - 1.91 / -0.6 (2.12 V)
-     - 3.45 / -0.6 (1.88 V)
-     - 2.27 / -2.5 (1.22 V)
-     - 2.27 / -1.3 (2.88 V)
-     - 1.28 / -1.4 (1.96 V)
+     - -13.02 (2.95)
+     - -10.43 (3.00)
+     - -7.94 (2.88)
+     - -18.53 (2.76)
+     - -13.57 (2.93)
    * - 28.25
-     - 2.29 / 0.3 (2.03 V)
-     - 3.86 / 0.1 (1.81 V)
-     - 3.10 / -2.4 (1.10 V)
-     - 2.56 / 1.7 (3.36 V)
-     - 1.75 / -0.5 (1.85 V)
+     - -10.74 (2.96)
+     - -8.36 (2.98)
+     - -5.97 (2.81)
+     - -16.29 (2.86)
+     - -11.23 (2.95)
    * - 29.5
-     - 2.68 / 0.7 (1.86 V)
-     - 4.23 / 0.4 (1.68 V)
-     - 4.04 / -2.4 (1.00 V)
-     - 2.82 / 4.4 (3.84 V)
-     - 2.27 / -0.4 (1.67 V)
+     - -8.51 (2.99)
+     - -6.32 (3.00)
+     - -3.83 (2.81)
+     - -13.91 (2.92)
+     - -8.87 (2.97)
 
-The lowest IIP3 is -0.04 dBm (ff_hot_high_wcs, 24.25 GHz), against the specification's -10 dBm. Every P1dB point needs a differential output swing of 1.0 to 3.8 V peak, which is more than the collector-emitter voltage of the pair (about 1.0 to 1.4 V, the output bias less the emitter level) can carry, so the transistors will clip below these levels. The model's P1dB is an upper bound, and a transistor compression sweep has not been run. A transistor two-tone run, to check the model's IIP3 directly, has not been run either.
+The IIP3 is lowest in the lower half of the band, where the load gives the most gain, and at ff_cold. At ff_cold below 26 GHz the products rise by only 2.55 and 2.57 dB per dB between -45 and -40 dBm, so the mixer's pair leaves its cubic region there already and the figures of -19.95 and -19.70 dBm are not intercepts of the cubic lines. Every IIP3 at the lower band edge misses -10 dBm, and only ss_hot meets it at 27 GHz.
+
+With the cubic term fitted at -45 dBm, the model's gain compression at large signals has no meaning: a3 is small and of either sign, and the model has no clipping. The records' P1dB came to -2.9 dBm (ff_cold, 24.25 GHz) to above +10 dBm, at differential output swings of 1.5 to 7.6 V peak, as much as or more than the pair (about 1.0 to 1.4 V of VCE) can carry, and several runs stopped before the gain dropped by 1 dB. The model gives no P1dB. A transistor compression sweep and a transistor IIP3 over the band have not been run.

@@ -73,7 +73,8 @@ LNA mode:
 | vi_stability | >= 60 deg | vi_loop | 79.8 deg | 77.4 deg (ff_cold) | |
 | pd_pulse (own row) | <= 6 % | top_pd | 0.49 % | 2.03 % (ff_hot_high_wcs) | |
 | cm_stability (own row) | <= 5 % | cm_kick | 1.03 % | 2.65 % (ss_hot) | 2.86 % (ss_hot) |
-| iip3 (model) | >= -10 dBm | model | 1.91 dBm | 1.28 dBm (ff_hot_high_wcs) | |
+| iip3 (model) | >= -10 dBm | model | -13.02 dBm | -18.53 dBm (ff_cold), missed | |
+| iip3_transistor (own row) | >= -10 dBm | lna_tone | -12.99 dBm | -18.55 dBm (ff_cold), missed | |
 | model_gain (model) | <= 1 dB | model | 0.0003 dB | 0.0005 dB (ff_hot_high_wcs) | |
 | model_band_gain (model, own row) | <= 1 dB | model | 0.069 dB | 0.088 dB (ss_hot) | |
 | mixer_bias (own row) | >= 1.0 V | model | 1.31 V | 1.12 V (ss_cold) | |
@@ -110,9 +111,9 @@ Radar mode, every row the project's own:
 | bypass_held_code | 0 codes | bypass_cycle | 0 | 0 |
 | bypass_wake | <= 2 us | bypass_cycle | 0.38 us | 0.48 us (ss_hot) |
 
-The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
+The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). Both IIP3 rows take two tones at 26.5 and 27.5 GHz with the mixer load, read at -45 dBm a tone, where the products rise 2.76 to 3.00 dB per dB up to -40 dBm at every corner. Their figures are from `signoff sim signoff/pipcal_lna.toml lna_tone model` at the five corners on the sources of commit d07ef73, which changed no circuit. The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF PASS as well, with 43 of 43 rows met and signoff/pending empty. The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run takes about 30 s of CPU and 8656 time steps, and `layout/wires.py` about 37 s per layout build.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN: 43 of its 45 rows are met, and iip3 and iip3_transistor are missed at four corners of five and stand on the pending list. The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run takes about 30 s of CPU and 8656 time steps, and `layout/wires.py` about 37 s per layout build.
 
 The margins in LNA mode are now 0.43 dB of NF at ss_hot without the wires and 0.12 dB with them, and 0.62 dB of S11 at ff_cold. They come from a balanced search with the wire budget in place (design review W3, doc/failures.rst): 6 % more core current, the balun's lower primary and tighter coupling, 545 fF of Cc and the 30 um termination switch, which keeps the radar-mode IIP3 above its row with the step-down. The calibrated current follows 1/R(rsil), from 2.56 mA at ss_hot to 5.05 mA at ff_cold, and with the temperature gm spreads about 3:1 over the corners. In radar mode the thinnest margins are IIP3 (1.23 dB at ff_cold) and gate stress (64 mV at ff_hot_high_wcs). Both stretch goals at tt are met.
 
@@ -175,7 +176,7 @@ Further targets run outside CI, and their results are recorded in the documents 
 | target | what it runs | recorded in |
 |---|---|---|
 | `make ceiling` | the radar-mode stress tone and the LNA-mode tone on the open switches, stepped in level at five corners | doc/datasheet.rst |
-| `make model_records` | the model bench at five corners, then gain and NF over 20-35 GHz against the transistors, IIP3 and P1dB over the band from the model | doc/model.rst |
+| `make model_records` | the model bench at five corners, then gain and NF over 20-35 GHz against the transistors, and IIP3 and a P1dB sweep over the band from the model | doc/model.rst |
 | `make plots` | plot decks and the wired bench at five corners and the top bench at tt, then gnuplot (installs Debian's gnuplot-nox when it is missing) | doc/datasheet.rst |
 | `make vref_step` | the top bench at tt with vref and with temperature stepped across one LSB | doc/design_review.rst (R3) |
 | `make tone_gain` | the top bench's tone gain against the AC gain at 27 GHz | doc/design_review.rst (R8) |
@@ -208,7 +209,11 @@ The schematics are the sources. Each device carries its size reason as text besi
 
 ## Open items
 
-CI prints `signoff/pending`, which is empty: every row of both configurations is met, the wired rows included.
+CI prints `signoff/pending`, which holds two rows:
+
+- iip3 (the specification's, on the model) and iip3_transistor (own, on the extracted core) miss -10 dBm: -18.5 dBm at ff_cold, -13.6 dBm at ff_hot_high_wcs, -13.0 dBm at tt and -10.4 dBm at ss_cold, with -7.9 dBm at ss_hot. The products come from the mixer's undegenerated input pair, whose nonlinear base charge flows into the load, and the figure falls as the gain rises. Three recorded attempts (a lower load Q, collector-to-base feedback and both with a retuned load) could not meet it without losing the gain row at ss_hot, because the gain spreads 6.2 dB at 27 GHz between ss_hot and ff_cold with gm (doc/failures.rst). Degeneration in the mixer's input pair, or a buffer ahead of it, would remove the cause.
+
+Every other row of both configurations is met, the wired rows included.
 
 - At the crossing ss_cold_bcs the radar-mode output step is 0.093 V against 0.1 V (`make crossings`, doc/crossings.rst), the thinnest margin of the review runs.
 - The match needs a balun coupling of at least 0.78, which the on-chip balun must be drawn to.
