@@ -113,7 +113,7 @@ Radar mode, every row the project's own:
 
 The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). Both IIP3 rows take two tones at 26.5 and 27.5 GHz with the mixer load, read at -45 dBm a tone, where the products rise 2.76 to 3.00 dB per dB up to -40 dBm at every corner. Their figures are from `signoff sim signoff/pipcal_lna.toml lna_tone model` at the five corners on the sources of commit d07ef73, which changed no circuit. The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN: 43 of its 45 rows are met, and iip3 and iip3_transistor are missed at four corners of five and stand on the pending list. The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run takes about 30 s of CPU and 8656 time steps, and `layout/wires.py` about 37 s per layout build.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN: 42 of its 44 rows are met, and iip3 and iip3_transistor are missed at four corners of five and stand on the pending list. That is the result of `.ci/run` on a clean clone with an empty HOME at commit 74bd8f9 (1208 s of wall time, the two-tone benches included), where every other figure equals that of the run at ebd312e. The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run takes about 30 s of CPU and 8656 time steps, and `layout/wires.py` about 37 s per layout build.
 
 The margins in LNA mode are now 0.43 dB of NF at ss_hot without the wires and 0.12 dB with them, and 0.62 dB of S11 at ff_cold. They come from a balanced search with the wire budget in place (design review W3, doc/failures.rst): 6 % more core current, the balun's lower primary and tighter coupling, 545 fF of Cc and the 30 um termination switch, which keeps the radar-mode IIP3 above its row with the step-down. The calibrated current follows 1/R(rsil), from 2.56 mA at ss_hot to 5.05 mA at ff_cold, and with the temperature gm spreads about 3:1 over the corners. In radar mode the thinnest margins are IIP3 (1.23 dB at ff_cold) and gate stress (64 mV at ff_hot_high_wcs). Both stretch goals at tt are met.
 
