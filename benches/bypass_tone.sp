@@ -31,56 +31,23 @@ let level = v(vdd_logic)
 set high = "$&level"
 
 * TWO TONES
-* One transient of 2.5 ns for each level. The first 0.5 ns lets the balun
-* and the load ring out, and the output is then put on a uniform 0.5 ps
-* grid, so that the 4000 samples from 0.5 ns on span exactly 2 ns and a mean
-* over them is a single-bin DFT. At 1 ps steps the simulator's own IM3 floor
+* One transient of 2.5 ns for each level, of which the first 0.5 ns lets the
+* balun and the load ring out. At 1 ps steps the simulator's own IM3 floor
 * sits near -105 dBV, about where the products are at -20 dBm. The levels
 * stay low because the IM3 slope falls below 2.7 from about -15 dBm, where
 * an expanding term starts to cancel the compressing one. reset reloads the
-* deck, so radar mode is set again after it. String copies of results came
-* back garbled after a later transient in another bench, so the first level's
-* results wait in the const plot.
+* deck, so radar mode is set again after it.
+set bench = bypass_tone
+set first_sample = 1000
+set last_sample = 4999
 set first = 1
 foreach tone_level -30 -25
   alterparam tone_dbm = $tone_level
   reset
   alter vbypass dc = $high
   tran 0.5p 2.5n 0 0.5p
-  let output = v(rf_outp) - v(rf_outn)
-  linearize output
-  let samples = output[1000, 4999]
-  let moments = time[1000, 4999]
-  let frequencies = 25.5e9 + 1e9 * vector(4)
-  let amplitudes = vector(4)
-  foreach k 0 1 2 3
-    let omega = 2 * pi * frequencies[$k]
-    let amplitudes[$k] = 2 * sqrt(mean(samples * cos(omega * moments))^2 + mean(samples * sin(omega * moments))^2)
-  end
-  let fundamental_db = (db(amplitudes[1]) + db(amplitudes[2])) / 2
-  let im3_db = max(db(amplitudes[0]), db(amplitudes[3]))
-  let iip3_level_dbm = ($tone_level) + (fundamental_db - im3_db) / 2
-  if $first
-    let available_db = db(sqrt(0.4 * 10^(($tone_level) / 10)) / 2)
-    let tone_gain_db = fundamental_db - available_db
-    print tone_gain_db
-    set first_level = $tone_level
-    set level_plot = $curplot
-    setplot const
-    let first_im3 = {$level_plot}.im3_db
-    let first_iip3 = {$level_plot}.iip3_level_dbm
-    setplot $level_plot
-    set first = 0
-  else
-    let im3_slope = (im3_db - const.first_im3) / (($tone_level) - ($first_level))
-    print im3_slope
-    if (im3_slope ge 2.7) * (im3_slope le 3.3)
-      let iip3_dbm = const.first_iip3
-      print iip3_dbm
-    else
-      echo "bypass_tone: IM3 rises by $&im3_slope dB per dB between $first_level and $tone_level dBm, outside 3 +- 0.3, so no IIP3 is given"
-    end
-  end
+  .include benches/two_tone.ctl
+  .include benches/two_tone_slope.ctl
 end
 
 * SWITCH STRESS

@@ -39,14 +39,15 @@ let setting = @vhalf[dc]
 set heldhalf = "$&setting"
 
 * TWO TONES
-* One transient of 3 ns for each level. The first nanosecond lets the balun,
-* the load and the bias ring out, and the output is then put on a uniform
-* 0.5 ps grid, so that the 4000 samples from 1 ns on span exactly 2 ns and a
-* mean over them is a single-bin DFT. IIP3 is the intercept of the small-
-* signal lines, so it is read at -45 dBm, where the mixer's input pair is
-* still in its cubic region, and the IM3 must rise 3 +- 0.3 dB per dB up to
-* -40 dBm. From about -35 dBm the pair starts to switch and the IM3 slope
+* One transient of 3 ns for each level, of which the first nanosecond lets
+* the balun, the load and the bias ring out. IIP3 is the intercept of the
+* small-signal lines, so it is read at -45 dBm, where the mixer's input pair
+* is still in its cubic region, and the IM3 must rise 3 +- 0.3 dB per dB up
+* to -40 dBm. From about -35 dBm the pair starts to switch and the IM3 slope
 * falls, which would place the intercept far too high.
+set bench = lna_tone
+set first_sample = 2000
+set last_sample = 5999
 set first = 1
 foreach tone_level -45 -40
   alterparam tone_dbm = $tone_level
@@ -58,40 +59,8 @@ foreach tone_level -45 -40
   alter vcode0 dc = $held0
   alter vhalf dc = $heldhalf
   tran 0.5p 3n 0 0.5p
-  let output = v(rf_outp) - v(rf_outn)
-  linearize output
-  let samples = output[2000, 5999]
-  let moments = time[2000, 5999]
-  let frequencies = 25.5e9 + 1e9 * vector(4)
-  let amplitudes = vector(4)
-  foreach k 0 1 2 3
-    let omega = 2 * pi * frequencies[$k]
-    let amplitudes[$k] = 2 * sqrt(mean(samples * cos(omega * moments))^2 + mean(samples * sin(omega * moments))^2)
-  end
-  let fundamental_db = (db(amplitudes[1]) + db(amplitudes[2])) / 2
-  let im3_db = max(db(amplitudes[0]), db(amplitudes[3]))
-  let iip3_level_dbm = ($tone_level) + (fundamental_db - im3_db) / 2
-  if $first
-    let available_db = db(sqrt(0.4 * 10^(($tone_level) / 10)) / 2)
-    let tone_gain_db = fundamental_db - available_db
-    print tone_gain_db
-    set first_level = $tone_level
-    set level_plot = $curplot
-    setplot const
-    let first_im3 = {$level_plot}.im3_db
-    let first_iip3 = {$level_plot}.iip3_level_dbm
-    setplot $level_plot
-    set first = 0
-  else
-    let im3_slope = (im3_db - const.first_im3) / (($tone_level) - ($first_level))
-    print im3_slope
-    if (im3_slope ge 2.7) * (im3_slope le 3.3)
-      let iip3_dbm = const.first_iip3
-      print iip3_dbm
-    else
-      echo "lna_tone: IM3 rises by $&im3_slope dB per dB between $first_level and $tone_level dBm, outside 3 +- 0.3, so no IIP3 is given"
-    end
-  end
+  .include benches/two_tone.ctl
+  .include benches/two_tone_slope.ctl
 end
 .endc
 .end

@@ -56,29 +56,29 @@ proc read_columns {path count} {
     return $result
 }
 
-# The two products of a two-tone phasor line (25.5, 26.5, 27.5 and 28.5 GHz,
-# cos and sin each) as {re im} pairs.
+# A two-tone phasor line holds cos and sin for 25.5, 26.5, 27.5 and 28.5 GHz.
+# The products are the first and last pairs.
 proc products {phasors} {
     list [lrange $phasors 0 1] [lrange $phasors 6 7]
 }
 
-# Worse product of a model run against the transistors' worse product, in dB.
-proc product_error_db {model transistor} {
-    set worst_model 0.0
-    set worst_transistor 0.0
-    foreach m $model t $transistor {
-        set worst_model [expr {max($worst_model, hypot([lindex $m 0], [lindex $m 1]))}]
-        set worst_transistor [expr {max($worst_transistor, hypot([lindex $t 0], [lindex $t 1]))}]
-    }
-    if {$worst_model <= 0 || $worst_transistor <= 0} {
-        fail "a two-tone run gave no third-order products"
-    }
-    expr {20 * log10($worst_model / $worst_transistor)}
+proc magnitude {phasors index} {
+    expr {hypot([lindex $phasors [expr {2 * $index}]], [lindex $phasors [expr {2 * $index + 1}]])}
+}
+
+proc fundamental {phasors} {
+    expr {([magnitude $phasors 1] + [magnitude $phasors 2]) / 2}
+}
+
+proc worse_product {phasors} {
+    expr {max([magnitude $phasors 0], [magnitude $phasors 3])}
 }
 
 # The cubic term is fitted with two tones at fit_dbm, where the mixer's input
-# pair is still in its cubic region.
+# pair is still in its cubic region, and the products' slope is taken up to
+# slope_dbm.
 set fit_dbm -45.0
+set slope_dbm -40.0
 
 set transistor_lines {
     ".include spice/lna_analog.spice"
@@ -113,7 +113,7 @@ foreach condition {short resistive reactive open} {
     set rows [read_rows [file join $run noise_$condition.dat] 2]
     set noise($condition) [expr {[lindex $rows 0 1] ** 2}]
 }
-set transistor_products [products [read_words [file join $run tone.txt] tone 8]]
+set transistor_phasors [read_words [file join $run tone.txt] tone 8]
 
 # OUTPUT ADMITTANCE
 set output_rows {}
@@ -153,22 +153,31 @@ proc model_card {cubic} {
 # twice. A unit term of 100 /V^2 moves the products by about as much as the
 # pair does, well above the transient's resolution and still in the cubic
 # region.
-proc model_products {cubic} {
-    run_deck model_tone "pipcal-lna model: two tones in the cubic region" \
-        [list {*}$::model_lines ".param tone_dbm=$::fit_dbm" [model_card $cubic]] model_tone.spice tone.txt
-    products [read_words [file join $::run tone.txt] tone 8]
+proc model_phasors {cubic tone_dbm} {
+    run_deck model_tone "pipcal-lna model: two tones at $tone_dbm dBm" \
+        [list {*}$::model_lines ".param tone_dbm=$tone_dbm" [model_card $cubic]] model_tone.spice tone.txt
+    read_words [file join $::run tone.txt] tone 8
 }
 
 set cubic_unit 100.0
-set cubic [fit_cubic $transistor_products [model_products 0.0] [model_products $cubic_unit] $cubic_unit]
-set model_fit_products [model_products $cubic]
+set cubic [fit_cubic [products $transistor_phasors] [products [model_phasors 0.0 $fit_dbm]] \
+    [products [model_phasors $cubic_unit $fit_dbm]] $cubic_unit]
 set card [model_card $cubic]
 write_text [file join $run model.params] "$card\n"
 
 # MODEL RUNS
 run_deck model_small "pipcal-lna model: gain and noise" [list {*}$model_lines $card] model_small.spice {model_gain.dat model_noise.dat}
-lassign [two_tone_iip3 $run model_two_tone [join [list "pipcal-lna model: two tones about 27 GHz" \
-    ".include $::env(SIGNOFF_HEADER)" {*}$model_lines $card] \n] $f0] iip3 im3_slope
+
+# INTERCEPT
+set fit_phasors [model_phasors $cubic $fit_dbm]
+set slope_phasors [model_phasors $cubic $slope_dbm]
+lassign [intercept_with_slope [list $fit_dbm $slope_dbm] \
+    [list [fundamental $fit_phasors] [fundamental $slope_phasors]] \
+    [list [worse_product $fit_phasors] [worse_product $slope_phasors]]] iip3 im3_slope
+if {[worse_product $transistor_phasors] <= 0} {
+    fail "the transistors' two-tone run gave no third-order products"
+}
+set im3_fit_error [expr {20 * log10([worse_product $fit_phasors] / [worse_product $transistor_phasors])}]
 
 set model_rows [read_columns [file join $run model_gain.dat] 2]
 set model_gain_db [row_gain_db [row_at $model_rows $f0]]
@@ -185,6 +194,6 @@ puts [format "model_gain_db = %.4f" $model_gain_db]
 puts [format "gain_error_db = %.4f" [expr {abs($model_gain_db - $transistor_gain_db)}]]
 puts [format "band_gain_error_db = %.4f" $band_gain_error]
 puts [format "cubic_per_v2 = %.4g" $cubic]
-puts [format "im3_fit_error_db = %.3f" [product_error_db $model_fit_products $transistor_products]]
+puts [format "im3_fit_error_db = %.3f" $im3_fit_error]
 puts [format "im3_slope = %.3f" $im3_slope]
 puts [format "iip3_dbm = %.3f" $iip3]

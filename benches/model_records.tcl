@@ -107,8 +107,8 @@ foreach folder [list [file join $out spec model [lindex $argv 1]]] {
         lassign [two_tone_levels $folder two_tone_[expr {round($frequency / 1e7)}] \
             [deck_head $folder {pipcal-lna model record: two tones}] $frequency] levels fundamentals products
         set iip3 [intercept_dbm [lindex $levels 0] [lindex $fundamentals 0] [lindex $products 0]]
-        set slope [expr {20 * log10([lindex $products 1] / [lindex $products 0]) / ([lindex $levels 1] - [lindex $levels 0])}]
-        if {$slope < 2.7 || $slope > 3.3} {
+        set slope [product_slope {*}$levels {*}$products]
+        if {![slope_is_cubic $slope]} {
             set slope [format "%.2f (outside 3 +- 0.3)" $slope]
         } else {
             set slope [format %.2f $slope]

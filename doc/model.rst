@@ -41,7 +41,7 @@ The ``model`` bench (``benches/model.tcl``, a command bench) takes every paramet
      - two tones at 26.5 and 27.5 GHz of -45 dBm available power each, in a transient of 3 ns
      - the third-order products at 25.5 and 28.5 GHz, as phasors over the last 2 ns
 
-The cubic term ``a3`` is then fitted in the same fixture, with the same mixer load and the same two tones. At -45 dBm a tone the mixer's input pair is still in its cubic region, so each product is a phasor linear in ``a3``. Two model runs (``a3`` of 0 and 100 /V^2) give that line, and ``a3`` is the real value that brings both products nearest the transistors' in least squares. The mixer load's own products are therefore in every run and are not counted twice. They are most of the products, because the mixer's undegenerated pair puts its nonlinear base charge into the load (doc/failures.rst), so ``a3`` is small, and its sign changes with the corner. A third run at the fitted ``a3`` checks the fit, and the bench prints the gap of the worse product as ``im3_fit_error_db``.
+The cubic term ``a3`` is then fitted in the same fixture, with the same mixer load and the same two tones. At -45 dBm a tone the mixer's input pair is still in its cubic region, so each product is a phasor linear in ``a3``. Two model runs (``a3`` of 0 and 100 /V^2) give that line, and ``a3`` is the real value that brings both products nearest the transistors' in least squares. The mixer load's own products are therefore in every run and are not counted twice. They are most of the products, because the mixer's undegenerated pair puts its nonlinear base charge into the load (doc/failures.rst), so ``a3`` is small, and its sign changes with the corner. The fitted model is then run at -45 and -40 dBm in the same deck, and the bench prints the gap of its worse product to the transistors' at -45 dBm as ``im3_fit_error_db``.
 
 The parameters are written to ``model.params`` in the run folder. At tt (``make model_records``, sources of commit d07ef73): gm -48.3 mS, G11 49.9 mS, C11 274 fF, R_L 9.29 ohm and L_L 0.352 nH per side (the drawn 5 ohm with the coil's 4.9 ohm of loss, and the 0.35 nH coil), ``en`` 0.45 nV/rtHz, ``iu`` 6.3 pA/rtHz. a3 is -7.27 /V^2 at tt and lies between -10.9 and +6.3 /V^2 over the five corners, with the worse product within 0.25 dB of the transistors'.
 
@@ -51,7 +51,7 @@ Figures
 The bench then runs the model in the fixture of the RF benches (50 ohm port, balun, model, mixer load) and prints:
 
 - ``gain_error_db``, the gap between the model's AC gain at 27 GHz and the transistor gain from ``transistor_gain`` (row model_gain)
-- ``iip3_dbm``, from two tones at 26.5 and 27.5 GHz with a single-bin DFT over 4 ns, read at -45 dBm a tone from the worse product, and given only when the products rise 3 +- 0.3 dB per dB up to -40 dBm (row iip3). The slope is printed as ``im3_slope``.
+- ``iip3_dbm``, from the fitted model in the deck of the fit (two tones at 26.5 and 27.5 GHz, a single-bin DFT over 2 ns), read at -45 dBm a tone from the worse product, and given only when the products rise 3 +- 0.3 dB per dB up to -40 dBm (row iip3). The slope is printed as ``im3_slope``.
 - ``output_bias_v``, the DC level of the outputs at the mixer input, which the model uses as its output bias (row mixer_bias)
 - ``band_gain_error_db``, the larger gap between the model's and the transistors' gain at 24.25 and 29.5 GHz (the project's row model_band_gain, at most 1 dB)
 

@@ -60,16 +60,11 @@ proc tone_amplitude {dbm} {
 }
 
 # TWO TONES
-# IIP3 of the model about a centre frequency on the 0.25 GHz grid, from two
-# tones 1 GHz apart, at -45 dBm each where the mixer's input pair is still in
-# its cubic region, with the products' slope checked up to -40 dBm. head holds
-# the title, the includes and the model card. Returns {iip3 slope}.
-proc two_tone_iip3 {folder name head frequency} {
-    intercept_with_slope {*}[two_tone_levels $folder $name $head $frequency]
-}
-
-# Tone and worse product amplitudes at both levels, as
-# {levels fundamentals products}.
+# The model about a centre frequency on the 0.25 GHz grid, with two tones
+# 1 GHz apart at -45 dBm each, where the mixer's input pair is still in its
+# cubic region, and at -40 dBm for the products' slope. head holds the title,
+# the includes and the model card. Returns the tone and worse product
+# amplitudes at both levels, as {levels fundamentals products}.
 proc two_tone_levels {folder name head frequency} {
     set lower [expr {$frequency - 0.5e9}]
     set upper [expr {$frequency + 0.5e9}]

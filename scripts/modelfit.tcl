@@ -89,6 +89,15 @@ proc intercept_dbm {tone_dbm fundamental product} {
     expr {$tone_dbm + 10 * log10($fundamental / $product)}
 }
 
+# Rise of the products in dB per dB of input between two levels.
+proc product_slope {low high product_low product_high} {
+    expr {20 * log10($product_high / $product_low) / ($high - $low)}
+}
+
+proc slope_is_cubic {slope} {
+    expr {$slope >= 2.7 && $slope <= 3.3}
+}
+
 # The intercept holds only where the products rise 3 dB per dB of input, so
 # it is read at the lower of two levels and the slope between them must lie
 # within 3 +- 0.3. The levels may come in either order.
@@ -115,8 +124,8 @@ proc intercept_with_slope {levels fundamentals products} {
     }
     set iip3 [intercept_dbm $low $fundamental_low $product_low]
     intercept_dbm $high $fundamental_high $product_high
-    set slope [expr {20 * log10($product_high / $product_low) / ($high - $low)}]
-    if {$slope < 2.7 || $slope > 3.3} {
+    set slope [product_slope $low $high $product_low $product_high]
+    if {![slope_is_cubic $slope]} {
         fail [format "the third-order products rise %.3f dB per dB between %g and %g dBm, outside 3 +- 0.3" $slope $low $high]
     }
     list $iip3 $slope
