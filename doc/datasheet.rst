@@ -16,7 +16,7 @@ Each figure is marked with its source:
 - RTL: the Icarus testbench of ``cal_sar``
 - flow: the routed ``cal_sar`` from the kit's stock OpenROAD flow
 
-Unless a row names a make target, the figure comes from ``signoff run`` in ``.ci/run`` on a clean clone with an empty HOME (commit ebd312e on 2026-12-23, both configurations ended in SIGNOFF PASS, 486 s of wall time). The two IIP3 rows at 27 GHz come from ``signoff sim`` of the ``lna_tone`` and ``model`` benches at the five corners on the sources of commit d07ef73, which read the intercept in the cubic region and changed no circuit. Both miss -10 dBm at four corners and stand on the pending list, so the models configuration now ends in SIGNOFF OPEN. The bypass leaf is simulated from its schematic with estimated wire loads, like the other leaves beside the core. The corners are tt (1.5 V, 27 C), ss_cold (1.35 V, -40 C, wcs passives), ss_hot (1.35 V, 85 C, wcs), ff_cold (1.65 V, -40 C, bcs) and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs). The logic supply follows as 1.2, 1.08, 1.08, 1.32 and 1.32 V.
+Unless a row names a make target, the figure comes from ``signoff run`` in ``.ci/run`` on a clean clone with an empty HOME (commit ebd312e on 2026-12-23, both configurations ended in SIGNOFF PASS, 486 s of wall time). The two IIP3 rows at 27 GHz come from ``signoff sim`` of the ``lna_tone`` and ``model`` benches at the five corners on the sources of commit 5b8063e, which read the intercept in the cubic region and changed no circuit. Both miss -10 dBm at four corners and stand on the pending list, so the models configuration now ends in SIGNOFF OPEN. The bypass leaf is simulated from its schematic with estimated wire loads, like the other leaves beside the core. The corners are tt (1.5 V, 27 C), ss_cold (1.35 V, -40 C, wcs passives), ss_hot (1.35 V, 85 C, wcs), ff_cold (1.65 V, -40 C, bcs) and ff_hot_high_wcs (ff, 1.65 V, 85 C, wcs). The logic supply follows as 1.2, 1.08, 1.08, 1.32 and 1.32 V.
 
 Pins
 ----

@@ -111,7 +111,7 @@ Radar mode, every row the project's own:
 | bypass_held_code | 0 codes | bypass_cycle | 0 | 0 |
 | bypass_wake | <= 2 us | bypass_cycle | 0.38 us | 0.48 us (ss_hot) |
 
-The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). Both IIP3 rows take two tones at 26.5 and 27.5 GHz with the mixer load, read at -45 dBm a tone, where the products rise 2.76 to 3.00 dB per dB up to -40 dBm at every corner. Their figures are from `signoff sim signoff/pipcal_lna.toml lna_tone model` at the five corners on the sources of commit d07ef73, which changed no circuit. The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
+The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). Both IIP3 rows take two tones at 26.5 and 27.5 GHz with the mixer load, read at -45 dBm a tone, where the products rise 2.76 to 3.00 dB per dB up to -40 dBm at every corner. Their figures are from `signoff sim signoff/pipcal_lna.toml lna_tone model` at the five corners on the sources of commit 5b8063e; neither that commit nor d07ef73 changed a circuit. The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
 
 `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN: 42 of its 44 rows are met, and iip3 and iip3_transistor are missed at four corners of five and stand on the pending list. That is the result of `.ci/run` on a clean clone with an empty HOME at commit 74bd8f9 (1208 s of wall time, the two-tone benches included), where every other figure equals that of the run at ebd312e. The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run takes about 30 s of CPU and 8656 time steps, and `layout/wires.py` about 37 s per layout build.
 
