@@ -107,6 +107,8 @@ The mode follows ``pd`` and ``bypass`` through kit gates, with no clock edge:
      - at vdda, header on
      - restarts when ``pd`` falls if it rose during the search, otherwise holds the code
 
+In power-down the pair's collector-emitter voltage equals ``vdda``, 1.65 V at ff_cold in the ``pd`` bench, with the bases held at vss, so BVCES applies; the 1.5 V rows are taken in LNA and radar mode.
+
 Operating conditions
 --------------------
 
@@ -194,7 +196,7 @@ LNA mode. The radar-mode rows follow in their own section.
      - 1.131
      - 1.122 (ff_hot_high_wcs)
      - extraction
-   * - highest VCE in operation
+   * - highest VCE at the operating point, without signal
      - <= 1.5 V
      - 1.17 V
      - 1.38 V (ff_hot_high_wcs)
@@ -376,7 +378,7 @@ The IIP3 in LNA mode is set by the mixer's undegenerated input pair, whose nonli
 Radar mode
 ----------
 
-In radar mode the bias is zeroed through the power-down path and ``bypass_switch`` closes. Each emitter reaches its collector through a 4 um sg13_lv NMOS and a 0.5 pF blocking capacitor, and a termination of two short rppd with a 30 um NMOS at the virtual ground between them holds the match. The switch gates sit at 0.9 of ``vdd_logic`` behind 20 kOhm. A thin-oxide header turns R_drop off, and a divider holds ``vload`` at 0.87 of ``vdda``, so that the mixer input keeps its DC level and no npn13G2 sees more than 1.5 V. The figures are from the same CI run, at the five corners.
+In radar mode the bias is zeroed through the power-down path and ``bypass_switch`` closes. Each emitter reaches its collector through a 4 um sg13_lv NMOS and a 0.5 pF blocking capacitor, and a termination of two short rppd with a 30 um NMOS at the virtual ground between them holds the match. The switch gates sit at 0.9 of ``vdd_logic`` behind 20 kOhm. A thin-oxide header turns R_drop off, and a divider holds ``vload`` at 0.87 of ``vdda``, so that the mixer input keeps its DC level and no npn13G2 sees more than 1.5 V at the operating point. The figures are from the same CI run, at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +409,7 @@ In radar mode the bias is zeroed through the power-down path and ``bypass_switch
      - 1.156 V
      - 1.256 V (ff_hot_high_wcs)
      - extraction
-   * - VCE of any npn13G2, the mixer's pair included
+   * - VCE of any npn13G2 at the operating point, the mixer's pair included
      - <= 1.5 V
      - 1.30 V
      - 1.44 V (ff_hot_high_wcs)
@@ -448,7 +450,7 @@ Further figures of radar mode:
 - The gain at 27 GHz is -6.6 dB at tt from the two-tone transient (``tone_gain_db`` of ``bypass_tone``), and the band edges set the row. The IM3 slope between -30 and -25 dBm is 2.88-2.96 dB per dB at every corner.
 - The ``vdda`` current is 24 uA (ss_cold) to 103 uA (ff_hot_high_wcs). It flows in the ``vload`` divider and as leakage of the off devices, and no run splits it between them. The gate divider (about 180 kOhm) draws about 7 uA from the logic gate that drives it, which no row measures.
 - The input ceiling in radar mode is about +4.5 dBm of available power at 27 GHz. There the gate-to-channel voltage of the closed switches reaches 1.32 V at the fast corners (1.305 V at ff_cold and 1.310 V at ff_hot_high_wcs at +4 dBm, 1.340 V and 1.349 V at +6 dBm). It reaches 1.32 V at about +8.5 dBm at tt and +10 dBm at the slow corners. The channel ends reach -0.45 V, where their n+ junctions start to conduct at 85 C, at about +10 dBm at ss_hot and +10.5 dBm at ff_hot_high_wcs. These come from ``make ceiling`` (``bypass_tone`` with the tone stepped from +2 to +12 dBm in 2 dB steps, the levels between steps by interpolation), on the sources of commit ebd312e.
-- In LNA mode the open series switches' drains follow the collectors through their blocking caps while the clamps hold the gates at vss. Their drains reach -0.45 V at about -8.5 dBm at ff_cold and -7 dBm at ff_hot_high_wcs, and the gate-to-drain voltage reaches 1.32 V at about -5 dBm at ff_cold (``make ceiling``, ``lna_stress`` from -14 to -4 dBm, same sources). These are about 1 dB lower than the earlier core gave (-6 and -4 dBm). Signals above about -8 dBm belong in radar mode.
+- In LNA mode the open series switches' drains follow the collectors through their blocking caps while the clamps hold the gates at vss. Their drains reach -0.45 V at about -8.5 dBm at ff_cold and -7 dBm at ff_hot_high_wcs, and the gate-to-drain voltage reaches 1.32 V at about -5 dBm at ff_cold (``make ceiling``, ``lna_stress`` from -14 to -4 dBm, same sources). These are about 1 dB lower than the earlier core gave (-6 and -4 dBm). These levels count the open switches only: under signal the pair's peak collector-emitter voltage passes 1.5 V at lower input levels at the fast corners, and the VCE row above is taken at the operating point, without signal.
 - Calibration is not disturbed by radar mode: ``bypass_cycle`` lands the same code as ``top`` at every corner after a radar interval during the search, holds it across one after ``done``, and the core current stays at 1-4 nA during the interval.
 
 Plots

@@ -184,7 +184,7 @@ op_ratio at the crossings on the extracted core
    The bench reads the replica devices' emitter currents by name, which the extracted core renumbers, so every crossing run failed. ``make review`` and ``make crossings`` now run it on the core's schematic.
 
 LNA-mode overload of the open switches
-   In LNA mode each open series switch's drain follows its collector through the blocking cap, while the gate is clamped to vss. A scratch run at ff_cold from the ``bypass_tone`` deck with the trim and without ``bypass`` gave 0.65 V of gate-to-drain voltage at -10 dBm, 1.43 V at -3 dBm and 1.80 V at 0 dBm, and the drain went below -0.45 V from about -8 dBm. This is not fixed in the circuit. The datasheet states the LNA-mode input limit, and radar mode is the mode for large signals.
+   In LNA mode each open series switch's drain follows its collector through the blocking cap, while the gate is clamped to vss. A scratch run at ff_cold from the ``bypass_tone`` deck with the trim and without ``bypass`` gave 0.65 V of gate-to-drain voltage at -10 dBm, 1.43 V at -3 dBm and 1.80 V at 0 dBm, and the drain went below -0.45 V from about -8 dBm. This is not fixed in the circuit. The datasheet states the level for the open switches, and radar mode is the mode for large signals.
 
 Wire resistance from the GDS
 ----------------------------

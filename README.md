@@ -157,7 +157,9 @@ The two mode pins act through kit gates and need no clock edge. `pd` wins over `
 | 0 | 1 | radar | zero | closed | held at 0.87 vdda, header off | restarts when bypass falls if it rose during the search, otherwise holds the code |
 | 1 | x | power-down | zero | open | at vdda, header on | restarts when pd falls if it rose during the search, otherwise holds the code |
 
-The core current returns within 1 % of its calibrated value within 0.48 us of the fall of `bypass`. In radar mode the closed switches' gate-to-channel voltage reaches 1.32 V at about +4.5 dBm of input at the fast corners. In LNA mode the open switches' drains follow the collectors and reach -0.45 V at about -8.5 dBm (ff_cold), so larger signals belong in radar mode (doc/datasheet.rst).
+In power-down the pair's collector-emitter voltage equals `vdda`, 1.65 V at ff_cold in the `pd` bench, with the bases held at vss, so BVCES applies; the 1.5 V rows are taken in LNA and radar mode.
+
+The core current returns within 1 % of its calibrated value within 0.48 us of the fall of `bypass`. In radar mode the closed switches' gate-to-channel voltage reaches 1.32 V at about +4.5 dBm of input at the fast corners. In LNA mode the open switches' drains follow the collectors and reach -0.45 V at about -8.5 dBm (ff_cold). That level counts the open switches only: under signal the pair's peak collector-emitter voltage passes 1.5 V at lower input levels at the fast corners, and the `vce` row is taken at the operating point, without signal (doc/datasheet.rst).
 
 ## Use
 
