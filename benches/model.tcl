@@ -177,7 +177,9 @@ lassign [intercept_with_slope [list $fit_dbm $slope_dbm] \
 if {[worse_product $transistor_phasors] <= 0} {
     fail "the transistors' two-tone run gave no third-order products"
 }
-set im3_fit_error [expr {20 * log10([worse_product $fit_phasors] / [worse_product $transistor_phasors])}]
+# The fit is judged by the gap of the fitted model's worse product to the
+# transistors' at fit_dbm (row model_im3).
+set im3_fit_error [expr {abs(20 * log10([worse_product $fit_phasors] / [worse_product $transistor_phasors]))}]
 
 set model_rows [read_columns [file join $run model_gain.dat] 2]
 set model_gain_db [row_gain_db [row_at $model_rows $f0]]

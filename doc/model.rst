@@ -54,6 +54,7 @@ The bench then runs the model in the fixture of the RF benches (50 ohm port, bal
 - ``iip3_dbm``, from the fitted model in the deck of the fit (two tones at 26.5 and 27.5 GHz, a single-bin DFT over 2 ns), read at -45 dBm a tone from the worse product, and given only when the products rise 3 +- 0.3 dB per dB up to -40 dBm (row iip3). The slope is printed as ``im3_slope``.
 - ``output_bias_v``, the DC level of the outputs at the mixer input, which the model uses as its output bias (row mixer_bias)
 - ``band_gain_error_db``, the larger gap between the model's and the transistors' gain at 24.25 and 29.5 GHz (the project's row model_band_gain, at most 1 dB)
+- ``im3_fit_error_db``, the gap of the fitted model's worse third-order product to the transistors' at -45 dBm a tone (the project's row model_im3, at most 1 dB)
 
 Because the admittances are taken at 27 GHz, ``gain_error_db`` stays near zero by construction. The row checks that the extraction and the model code agree. ``band_gain_error_db`` judges the model off that point, at the band edges, and the records below show the fit over 20-35 GHz. The ``transistor_gain`` deck sweeps its AC on the model's 0.25 GHz grid, so both gains are read at the same points.
 

@@ -123,6 +123,7 @@ proc intercept_with_slope {levels fundamentals products} {
         fail "the two tone levels $low and $high dBm are less than 1 dB apart"
     }
     set iip3 [intercept_dbm $low $fundamental_low $product_low]
+    # Only for its checks: the upper level's amplitudes must be usable too.
     intercept_dbm $high $fundamental_high $product_high
     set slope [product_slope $low $high $product_low $product_high]
     if {![slope_is_cubic $slope]} {
