@@ -42,13 +42,22 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv benches/cal_sar_cosim.sv
 # KLayout's PCells into build/layout and writes the GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/gds/lna_core.gds build/wires/ports.txt
+layout: build/gds/lna_core.gds build/layout/spacing.txt build/wires/ports.txt
 
 build/gds/lna_core.gds: layout/lna_core.tcl layout/pcell.py
 	mkdir -p build/layout build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	grep "Magic DRC count" build/layout/magic.log
 	test -s $@
+
+# WIDE-LINE SPACING
+# The kit's deck, as signoff runs it, lets the wide part of a metal shield the
+# gaps that M1.e, M1.f, Mn.e and Mn.f measure, so layout/spacing.py checks
+# them on the GDS. Its report is written only when it finds no marker.
+build/layout/spacing.txt: build/gds/lna_core.gds layout/spacing.py
+	$(PYTHON_EXE) layout/spacing.py $< > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+	cat $@
 
 # WIRE RESISTANCE
 # KLayout's resistance extractor reduces the six RF nets of the pair to meshes

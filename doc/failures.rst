@@ -258,6 +258,9 @@ R_drop shorted to the substrate with larger pieces
 TopVia1 enclosure at the end of the emitter bus
    At 9.3 um pieces and more the kit's deck found TopVia1 cuts 0.1 um from the end of the TopMetal1 bus (TV1.d), because Magic centres its cut array in the painted area and the margin depends on the length. The array now starts 0.45 um inside the bus end.
 
+Dummy strap beside the emitter strip
+   The Metal1 strap that ties each end dummy to the substrate stood 0.2 um from the dummy's outer emitter strip, both lines wider than 0.3 um along 1.555 um, where M1.e asks 0.22 um. The kit's deck as ``signoff`` runs it reported no marker there (pipcal-lna, Use). The strap now stands 0.25 um off, and ``layout/spacing.py`` checks the wide-line rules of every metal below TopMetal1 in ``make layout``.
+
 C_in's leads cost 0.2 dB
    When the redrawn core (405 fF of Cc, 129 fF of C_in) first met the new match, the capacitance-only NF at ss_hot was 4.77 dB and nf_wired 5.08 dB, although the lumped leads were within the budget. Reruns of that wired noise deck with parts of the meshes shorted showed where the 0.3 dB goes: the emitter meshes 0.26 dB, the base meshes 0.04 dB, the collectors none. Within the emitter meshes, moving C_in's plates onto the pins took 0.20 dB, the Cc top plates 0.08 dB and the device emitters 0.03 dB. Each C_in piece sits at a row end, 0.86 and 0.92 ohm from the two pins at the high values and 27 C, and C_in carries the circulating current of the input match, so its series resistance counts like the balun's own loss. The plan's budget has no line for these leads. With 545 fF of Cc the figures became 4.57 and 4.88 dB, the same 0.3 dB apart.
 

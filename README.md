@@ -114,7 +114,7 @@ Radar mode, every row the project's own:
 
 The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). Both IIP3 rows take two tones at 26.5 and 27.5 GHz with the mixer load, read at -45 dBm a tone, where the products rise 2.76 to 3.00 dB per dB up to -40 dBm at every corner. Their figures are from `signoff sim signoff/pipcal_lna.toml lna_tone model` at the five corners on the sources of commit 5b8063e; neither that commit nor d07ef73 changed a circuit. The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2. `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN: iip3 and iip3_transistor are missed at four corners of five and stand on the pending list, and every other row is met. `.ci/run` on a clean clone with an empty HOME at commit b58ae65 met 42 of 44 rows (502 s of wall time, the two-tone benches included) and gave the same IIP3 figures as the run at 74bd8f9, where every other figure equalled that of the run at ebd312e. The row model_im3 came after it, at commit f6bb08c, and its figures come from `signoff sim signoff/pipcal_lna.toml model` at the five corners on those sources. The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run takes about 30 s of CPU and 8656 time steps, and `layout/wires.py` about 37 s per layout build.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2, and `layout/spacing.py` finds no marker of the wide-line spacing rules in it (Use). `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN: iip3 and iip3_transistor are missed at four corners of five and stand on the pending list, and every other row is met. `.ci/run` on a clean clone with an empty HOME at commit b58ae65 met 42 of 44 rows (502 s of wall time, the two-tone benches included) and gave the same IIP3 figures as the run at 74bd8f9, where every other figure equalled that of the run at ebd312e. The row model_im3 came after it, at commit f6bb08c, and its figures come from `signoff sim signoff/pipcal_lna.toml model` at the five corners on those sources. The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run takes about 30 s of CPU and 8656 time steps, and `layout/wires.py` about 37 s per layout build.
 
 The margins in LNA mode are now 0.43 dB of NF at ss_hot without the wires and 0.12 dB with them, and 0.62 dB of S11 at ff_cold. They come from a balanced search with the wire budget in place (design review W3, doc/failures.rst): 6 % more core current, the balun's lower primary and tighter coupling, 545 fF of Cc and the 30 um termination switch, which keeps the radar-mode IIP3 above its row with the step-down. The calibrated current follows 1/R(rsil), from 2.56 mA at ss_hot to 5.05 mA at ff_cold, and with the temperature gm spreads about 3:1 over the corners. In radar mode the thinnest margins are IIP3 (1.23 dB at ff_cold) and gate stress (64 mV at ff_hot_high_wcs). Both stretch goals at tt are met.
 
@@ -172,7 +172,7 @@ The tests build everything, run the Tcl tests of the measurement scripts and the
 
     make test
 
-`make review` runs the operating-point ratio and settling benches of the design review at typical. `make layout` draws the core into build/gds/lna_core.gds and reduces the resistance of its six RF nets to meshes in build/wires, `make picture` renders doc/lna_core.png, and `make crossings` runs the shortest benches at the corner crossings recorded in doc/crossings.rst.
+`make review` runs the operating-point ratio and settling benches of the design review at typical. `make layout` draws the core into build/gds/lna_core.gds, checks its wide-line spacing and reduces the resistance of its six RF nets to meshes in build/wires, `make picture` renders doc/lna_core.png, and `make crossings` runs the shortest benches at the corner crossings recorded in doc/crossings.rst.
 
 Further targets run outside CI, and their results are recorded in the documents named:
 
@@ -190,12 +190,14 @@ Further targets run outside CI, and their results are recorded in the documents 
 
 `signoff` is a required tool. `make test` runs it on both configurations, `signoff/lna_core.toml` (the drawn core: DRC, LVS and core_nf) and `signoff/pipcal_lna.toml` (every row at tt, ss_cold, ss_hot, ff_cold and ff_hot_high_wcs, and fixed-seed mismatch sets), and fails if either ends in FAIL or ERROR. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list.
 
+The kit's DRC deck, as `signoff` runs it, did not report M1.e where two 0.7 um Metal1 lines stood 0.2 um apart along 1.555 um (M1.e asks 0.22 um), neither at the four such gaps of an earlier drawing of the core nor for one such pair of lines alone. The deck measures its wide-line rules (M1.e and M1.f, and Mn.e and Mn.f of Metal2 to Metal5) against a copy of the wide lines, whose coincident edges shield the gap; KLayout's separation check finds those gaps once shielding is off. `layout/spacing.py` runs the same rules unshielded, with the deck's rule values, and `make layout` fails on any marker. `tests/spacing.test` holds it to line pairs on both sides of each limit.
+
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | cells | the six leaves, drawn in xschem |
-| layout | the Magic script of the core, the KLayout helpers that write its kit cells and picture, and the wire resistance extraction of its RF nets |
+| layout | the Magic script of the core, the KLayout helpers that write its kit cells and picture, its wide-line spacing check, and the wire resistance extraction of its RF nets |
 | crossings | the configuration of the corner crossings |
 | spice | load coil, `lna_analog` and `pipcal_lna` |
 | model | the Verilog-A model of the amplifier |
