@@ -358,7 +358,7 @@ proc draw_half {} {
         set x [expr {$side * $dummy_x}]
         place $cell(pair) QD_$::turned[expr {$side < 0 ? 1 : 2}] [expr {$x - [npn $pair_nx origin]}] $row_y
         # The strap stands 0.25 um from the outer emitter strip: both are over
-        # 0.3 um wide and run 1.55 um side by side, where M1.e asks 0.22 um.
+        # 0.3 um wide and run 1.555 um side by side, where M1.e asks 0.22 um.
         set inner [expr {$x + $side * ([npn $pair_nx finger] + 0.25)}]
         set outer [expr {$x + $side * ([npn $pair_nx strip] + 0.45)}]
         rect m1 $inner [expr {$row_y - 1.26}] $outer [expr {$row_y + 1.46}]

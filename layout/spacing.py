@@ -18,6 +18,8 @@ import sys
 
 import klayout.db as db
 
+from wires import WireError, read_layout
+
 RULES_JSON = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 METALS = [("M1", "M1", 8), ("M2", "Mn", 10), ("M3", "Mn", 30), ("M4", "Mn", 50), ("M5", "Mn", 67)]
 
@@ -43,26 +45,27 @@ def main():
     if len(sys.argv) != 2:
         fail("usage: spacing.py GDS")
     gds = sys.argv[1]
-    if not os.path.isfile(gds):
-        fail(f"no file {gds}")
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         fail("PDK_ROOT is not set")
     with open(os.path.join(kit, RULES_JSON)) as handle:
         rules = json.load(handle)["drc_rules"]
 
-    layout = db.Layout()
-    layout.read(gds)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{gds} has {len(tops)} top cells")
-    top = tops[0]
+    try:
+        layout, top = read_layout(gds)
+    except WireError as error:
+        fail(str(error))
     dbu = layout.dbu
+    metals = {}
+    for name, key, number in METALS:
+        metals[name] = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+        metals[name].merge()
+    if all(metal.is_empty() for metal in metals.values()):
+        fail(f"{gds} has no shape on Metal1 to Metal5")
 
     total = 0
     for name, key, number in METALS:
-        metal = db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
-        metal.merge()
+        metal = metals[name]
         for rule in ("e", "f"):
             space, width, run = (rules[f"{key}_{rule}{suffix}"] for suffix in ("", "_w", "_cr"))
             found = markers(metal, round(width / dbu), round(space / dbu), round(run / dbu))

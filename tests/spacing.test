@@ -68,7 +68,7 @@ test spacing-two-tops {a GDS with two top cells stops the check} -body {
 
 test spacing-missing {a missing GDS stops the check} -body {
     lassign [spacing absent] code output
-    list [expr {$code != 0}] [regexp {no file} $output]
+    list [expr {$code != 0}] [regexp {no GDS} $output]
 } -result {1 1}
 
 test spacing-garbled {a file that is no GDS stops the check} -body {
@@ -77,7 +77,12 @@ test spacing-garbled {a file that is no GDS stops the check} -body {
     puts $handle "not a GDS stream"
     close $handle
     lassign [spacing garbled] code output
-    list [expr {$code != 0}] [regexp {spacing: no marker} $output]
-} -result {1 0}
+    list [expr {$code != 0}] [regexp {garbled.gds cannot be read} $output]
+} -result {1 1}
+
+test spacing-no-metal {a GDS with no shape on Metal1 to Metal5 stops the check} -body {
+    lassign [spacing topmetal_only] code output
+    list [expr {$code != 0}] [regexp {has no shape on Metal1 to Metal5} $output]
+} -result {1 1}
 
 cleanupTests

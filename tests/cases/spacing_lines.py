@@ -9,7 +9,7 @@ if len(sys.argv) != 2:
 out = sys.argv[1]
 os.makedirs(out, exist_ok=True)
 
-METAL1, METAL3, METAL5 = 8, 30, 67
+METAL1, METAL3, METAL5, TOPMETAL1 = 8, 30, 67, 126
 
 
 def lines(name, layer, width_a, width_b, gap, run, top_cells=1):
@@ -40,3 +40,6 @@ lines("m5_plates", METAL5, 12.0, 12.0, 0.5, 12.0)
 
 # Two top cells: the check cannot tell which one is the layout
 lines("two_tops", METAL1, 0.7, 0.7, 0.22, 1.555, top_cells=2)
+
+# TopMetal1 alone: nothing on the metals that the check reads
+lines("topmetal_only", TOPMETAL1, 2.0, 2.0, 1.7, 5.0)

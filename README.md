@@ -114,7 +114,7 @@ Radar mode, every row the project's own:
 
 The model rows come from the Verilog-A model, whose parameters the `model` bench takes from extracted-core runs at the same corner (doc/model.rst). Both IIP3 rows take two tones at 26.5 and 27.5 GHz with the mixer load, read at -45 dBm a tone, where the products rise 2.76 to 3.00 dB per dB up to -40 dBm at every corner. Their figures are from `signoff sim signoff/pipcal_lna.toml lna_tone model` at the five corners on the sources of commit 5b8063e; neither that commit nor d07ef73 changed a circuit. The logic rows come from the Icarus testbench of `cal_sar` and the flow rows from the kit's stock OpenROAD flow, each judged once. The datasheet, doc/datasheet.rst, gives every row with its source and the figures that no row holds (calibration time, DAC step, wake-up time, model records, the input ceilings of both modes).
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2, and `layout/spacing.py` finds no marker of the wide-line spacing rules in it (Use). `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN: iip3 and iip3_transistor are missed at four corners of five and stand on the pending list, and every other row is met. `.ci/run` on a clean clone with an empty HOME at commit b58ae65 met 42 of 44 rows (502 s of wall time, the two-tone benches included) and gave the same IIP3 figures as the run at 74bd8f9, where every other figure equalled that of the run at ebd312e. The row model_im3 came after it, at commit f6bb08c, and its figures come from `signoff sim signoff/pipcal_lna.toml model` at the five corners on those sources. The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run takes about 30 s of CPU and 8656 time steps, and `layout/wires.py` about 37 s per layout build.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero errors in the kit's DRC deck, an LVS match, core_nf met at every corner, and both planted faults caught. The core is 13386 um2, and `layout/spacing.py` finds no marker of the wide-line spacing rules in it (Use). `signoff run signoff/pipcal_lna.toml` ends in SIGNOFF OPEN: iip3 and iip3_transistor are missed at four corners of five and stand on the pending list, and every other row is met. `.ci/run` on a clean clone with an empty HOME at commit 7de49ed, which moved the dummy straps of the core, met 43 of 45 rows in 1130 s of wall time, and each figure in the tables above, at tt and at the worst corner, equals its figure from that run (extracted core and model). The whole of `.ci/run` took 486 s of wall time on the 8-core machine (commit ebd312e), and 515 s at commit b2e3941, which changed only documents, a layout parameter's name and a check of `.ci/run`, and gave the same figures. One `top` run at tt took 52 s of CPU and 8653 time steps in the run at 7de49ed, and `layout/wires.py` about 37 s per layout build.
 
 The margins in LNA mode are now 0.43 dB of NF at ss_hot without the wires and 0.12 dB with them, and 0.62 dB of S11 at ff_cold. They come from a balanced search with the wire budget in place (design review W3, doc/failures.rst): 6 % more core current, the balun's lower primary and tighter coupling, 545 fF of Cc and the 30 um termination switch, which keeps the radar-mode IIP3 above its row with the step-down. The calibrated current follows 1/R(rsil), from 2.56 mA at ss_hot to 5.05 mA at ff_cold, and with the temperature gm spreads about 3:1 over the corners. In radar mode the thinnest margins are IIP3 (1.23 dB at ff_cold) and gate stress (64 mV at ff_hot_high_wcs). Both stretch goals at tt are met.
 
